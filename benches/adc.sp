@@ -1,0 +1,48 @@
+raja-bridge conversion bench: untrimmed pass, reset, calibration, trimmed pass
+.include ../cells/raja_bridge.spice
+
+.param fs={0.97*vref}
+.param x0={-0.9*fs} x1={-0.9*fs*5/7} x2={-0.9*fs*3/7} x3={-0.9*fs/7}
+.param x4={0.9*fs/7} x5={0.9*fs*3/7} x6={0.9*fs*5/7} x7={0.9*fs}
+
+* supplies through board decoupling, metered at the pins
+vsupply vdd_board 0 {vdd}
+rsupply vdd_board vdd_dec 1
+csupply vdd_dec 0 100n
+vmeter_vdd vdd_dec vdd 0
+vreference vref_board 0 {vref}
+rreference vref_board vref_dec 1
+creference vref_dec 0 100n
+vmeter_vref vref_dec vref 0
+
+* inputs from a 100 ohm source, held at vcm through calibration
+vinp inp_src 0 pwl(0 {vcm} 2.60u {vcm} 2.61u {vcm+0.5*x0} 4.60u {vcm+0.5*x0} 4.61u {vcm+0.5*x1} 6.60u {vcm+0.5*x1} 6.61u {vcm+0.5*x2} 8.60u {vcm+0.5*x2} 8.61u {vcm+0.5*x3} 10.60u {vcm+0.5*x3} 10.61u {vcm+0.5*x4} 12.60u {vcm+0.5*x4} 12.61u {vcm+0.5*x5} 14.60u {vcm+0.5*x5} 14.61u {vcm+0.5*x6} 16.60u {vcm+0.5*x6} 16.61u {vcm+0.5*x7} 18.60u {vcm+0.5*x7} 18.61u {vcm} 46.60u {vcm} 46.61u {vcm+0.5*x0} 48.60u {vcm+0.5*x0} 48.61u {vcm+0.5*x1} 50.60u {vcm+0.5*x1} 50.61u {vcm+0.5*x2} 52.60u {vcm+0.5*x2} 52.61u {vcm+0.5*x3} 54.60u {vcm+0.5*x3} 54.61u {vcm+0.5*x4} 56.60u {vcm+0.5*x4} 56.61u {vcm+0.5*x5} 58.60u {vcm+0.5*x5} 58.61u {vcm+0.5*x6} 60.60u {vcm+0.5*x6} 60.61u {vcm+0.5*x7})
+vinn inn_src 0 pwl(0 {vcm} 2.60u {vcm} 2.61u {vcm-0.5*x0} 4.60u {vcm-0.5*x0} 4.61u {vcm-0.5*x1} 6.60u {vcm-0.5*x1} 6.61u {vcm-0.5*x2} 8.60u {vcm-0.5*x2} 8.61u {vcm-0.5*x3} 10.60u {vcm-0.5*x3} 10.61u {vcm-0.5*x4} 12.60u {vcm-0.5*x4} 12.61u {vcm-0.5*x5} 14.60u {vcm-0.5*x5} 14.61u {vcm-0.5*x6} 16.60u {vcm-0.5*x6} 16.61u {vcm-0.5*x7} 18.60u {vcm-0.5*x7} 18.61u {vcm} 46.60u {vcm} 46.61u {vcm-0.5*x0} 48.60u {vcm-0.5*x0} 48.61u {vcm-0.5*x1} 50.60u {vcm-0.5*x1} 50.61u {vcm-0.5*x2} 52.60u {vcm-0.5*x2} 52.61u {vcm-0.5*x3} 54.60u {vcm-0.5*x3} 54.61u {vcm-0.5*x4} 56.60u {vcm-0.5*x4} 56.61u {vcm-0.5*x5} 58.60u {vcm-0.5*x5} 58.61u {vcm-0.5*x6} 60.60u {vcm-0.5*x6} 60.61u {vcm-0.5*x7})
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+* clock, reset and trim override; reset holds two periods because the sampling switch's
+* pump needs them after power-up
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 499n 2u)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 3.2u 0 3.201u {vdd} 20.6u {vdd} 20.601u 0 21.4u 0 21.401u {vdd})
+rrst rst_src rst_n 50
+vovr ovr_src 0 pwl(0 {vdd} 20.7u {vdd} 20.701u 0)
+rovr ovr_src trim_ovr 50
+rtrim2 0 trim_in2 50
+rtrim1 0 trim_in1 50
+rtrim0 0 trim_in0 50
+
+xadc vdd 0 vref inp inn clk rst_n trim_ovr trim_in2 trim_in1 trim_in0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done cal_done trim_out2 trim_out1 trim_out0 raja_bridge
+
+.save v(clk) v(rst_n) v(done) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(trim_out2) v(trim_out1) v(trim_out0) v(inp_src) v(inn_src) v(xadc.topp) v(xadc.topn) v(xadc.dly_out)
+.save i(vmeter_vdd) i(vmeter_vref) v(vdd) v(vref)
+.tran 1n 64u
+
+.control
+run
+wrdata adc.dat v(clk) v(rst_n) v(done) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trim_out2) v(trim_out1) v(trim_out0) v(inp_src) v(inn_src) v(xadc.topp) v(xadc.topn) v(xadc.dly_out) i(vmeter_vdd) i(vmeter_vref) v(vdd) v(vref)
+.include cdac_caps.inc
+.endc
+.end

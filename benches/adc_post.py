@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Post-processing of the adc deck: codes, linearity, calibration, power."""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from model import linearity  # noqa: E402
+
+PERIOD = 2e-6
+UNTRIMMED_SAMPLES = [4.5e-6 + PERIOD * k for k in range(8)]
+TRIMMED_SAMPLES = [48.5e-6 + PERIOD * k for k in range(8)]
+SECOND_RESET = 20.6e-6
+SIGNALS = ["clk", "rst_n", "done", "cal_done", *[f"d{bit}" for bit in range(9, -1, -1)],
+           "trim_out2", "trim_out1", "trim_out0", "inp_src", "inn_src", "topp", "topn", "dly_out",
+           "i_vdd", "i_vref", "vdd", "vref"]
+
+
+def read_record(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(SIGNALS):
+        raise ValueError(f"{path}: expected {len(SIGNALS)} waveforms, found {data.shape[1] // 2 if data.ndim == 2 else 0}")
+    record = {name: data[:, 2 * index + 1] for index, name in enumerate(SIGNALS)}
+    record["time"] = data[:, 0]
+    return record
+
+
+def crossings(time, wave, level, rising=True, after=0.0):
+    above = wave > level
+    change = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    times = time[change + 1]
+    return times[times > after]
+
+
+def at(record, name, when):
+    return float(np.interp(when, record["time"], record[name]))
+
+
+def code_at(record, when, half):
+    return sum((at(record, f"d{bit}", when) > half) << bit for bit in range(10))
+
+
+def conversions(record, samples, half):
+    """Differential input at each sampling edge and the code that DONE then gives."""
+    done = crossings(record["time"], record["done"], half)
+    inputs, codes = [], []
+    for sample in samples:
+        following = done[(done > sample) & (done < sample + 1.5e-6)]
+        if following.size == 0:
+            raise RuntimeError(f"no DONE after the sample at {sample * 1e6:.2f} us")
+        inputs.append(at(record, "inp_src", sample) - at(record, "inn_src", sample))
+        codes.append(code_at(record, following[0] + 2e-9, half))
+    return np.array(inputs), np.array(codes)
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    record = read_record(folder / "adc.dat")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    half = vdd / 2
+    nominal_lsb = 2 * vref / 1024
+    time = record["time"]
+
+    inputs_u, codes_u = conversions(record, UNTRIMMED_SAMPLES, half)
+    inputs_t, codes_t = conversions(record, TRIMMED_SAMPLES, half)
+    for label, codes in (("untrimmed", codes_u), ("trimmed", codes_t)):
+        print(f"codes_{label} = {' '.join(str(code) for code in codes)}".replace(" = ", ": ", 1))
+
+    print(f"inl_untrimmed_max_lsb = {linearity.worst(linearity.inl(inputs_u, codes_u)):.4f}")
+    print(f"inl_max_lsb = {linearity.worst(linearity.inl(inputs_t, codes_t)):.4f}")
+    print(f"offset_lsb = {linearity.offset_lsb(inputs_u, codes_u):.4f}")
+    print(f"gain = {linearity.gain(inputs_t, codes_t, nominal_lsb):.5f}")
+
+    release = crossings(time, record["rst_n"], half, after=SECOND_RESET)
+    calibrated = crossings(time, record["cal_done"], half, after=SECOND_RESET)
+    if release.size == 0 or calibrated.size == 0:
+        raise RuntimeError("the second reset was not released, or CAL_DONE never rose after it")
+    clock_rises = crossings(time, record["clk"], half, after=release[0])
+    periods = int(np.count_nonzero(clock_rises <= calibrated[0] + 5e-9))
+    print(f"cal_periods = {periods}")
+    trim = sum((at(record, f"trim_out{bit}", TRIMMED_SAMPLES[0]) > half) << bit for bit in range(3))
+    print(f"trim_code = {trim}")
+
+    flips = []
+    for fall in crossings(time, record["clk"], half, rising=False, after=release[0]):
+        if fall > calibrated[0]:
+            break
+        delayed = crossings(time, record["dly_out"], half, after=fall)
+        if delayed.size:
+            flip = delayed[0]
+            step = ((at(record, "topp", flip + 20e-9) - at(record, "topn", flip + 20e-9))
+                    - (at(record, "topp", flip - 1e-9) - at(record, "topn", flip - 1e-9)))
+            flips.append(step / nominal_lsb)
+    for step in flips:
+        print(f"flip_step_lsb = {step:.3f}")
+
+    start = TRIMMED_SAMPLES[0] - 0.5e-6
+    power = linearity.average_power(time, [record["i_vdd"], record["i_vref"]], [record["vdd"], record["vref"]],
+                                    start, start + 8 * PERIOD)
+    print(f"power_uw = {power * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

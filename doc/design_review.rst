@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reading and hand calculation, and a second
+time later by reading only. Each finding is listed with the case that fails, its severity
+(A blocks the specification, B costs a row, C costs margin), the fix and the run that now covers
+it. Figures quoted here come from the runs named in the last column; rows that are not yet
+covered say so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - DR1
+     - PMOS input pair at ss_cold, 1.62 V with VCM 0.9 V has Vsg of about 0.67 V, so decision 1
+       takes hundreds of ns
+     - A
+     - VCM lowered to 0.75 V; top plates end near 0.15 V
+     - Comparator bench at ss_cold, CM 0.8 V, 0.5 LSB (project row ``cmp_decide``); adc bench at
+       ss_cold (``cal_periods`` and the conversion codes)
+   * - DR2
+     - Offset step returns floor(o), so with o = 0.99 and n* = 1.7 one search clips at 0 and the
+       trim lands 1.3 LSB off
+     - B
+     - Second A/B pair at r + 1 when a search ends at 0 or 7 or n_A - n_B >= 4; Cb sized for n*
+       in 2 to 5; offset swept in the carry bench
+     - Carry bench at every corner and seed (offset -1.45 to +1.45 LSB in 0.1 LSB steps through
+       the calibration rule on the measured weights); ``tests/test_calibration.py`` with o = r + 0.9
+       at n* = 1.5 and 5.5; the controller bench (``ctrl_sim``) on the RTL for n* 1.5 to 5.5
+   * - DR3
+     - Calibration flips and decision 1 race the sampling switch's turn-off; a 1 % loss of the P
+       main-LSB step is 1.3 trim codes
+     - B
+     - Decision 1 and every flip wait for the first DLY_OUT after the CLK fall, and one more delay
+       passes before a trial's first decision
+     - The adc deck prints TOPP - TOPN 20 ns after each flip (``flip_step_lsb``). Not covered in
+       full: the comparison with the value from the printed capacitors is not made, because the
+       schematic's sub-plate parasitic includes device junctions that the deck does not print
+   * - DR4
+     - Carry steps defined on codes 32k + 31, which stay at 1 LSB and never see code 512
+     - B
+     - The carry steps are the 30 widths of codes 64j - 1 and 64j
+     - ``tests/test_sar.py`` (ideal weights with E = +0.5 give exactly those 30 codes at 1.5 LSB);
+       the carry bench uses the same code list
+   * - DR5
+     - Droop budget of 0.35 nA gives 0.41 LSB over a conversion
+     - B
+     - P-side off-current at most 0.2 nA at ff_hot, VIN 1.35 V, top plate 0.15 V
+     - ``droop`` row at ff_hot; project row ``switch_off_current``
+   * - DR6
+     - Kickback residues add up on the floating top plates
+     - B
+     - Residue at most 0.1 LSB after nine one-way decide-reset cycles; every comparator node is
+       reset each cycle
+     - Comparator bench (``residue_lsb``, project row ``cmp_residue``); adc bench at tt
+       (``inl_typ``); ``model_match_typ`` is pending with the model
+   * - DR7
+     - Discharge cascode of the bootstrapped switch sees 2.2 to 2.3 V at ss_cold
+     - B
+     - Middle node of the stack held at VDD while tracking
+     - Switch bench prints the largest Vgs, Vgd, Vds and junction bias at every corner (project
+       rows ``switch_stress``, ``switch_stress_gate``, ``switch_junctions``)
+   * - DR8
+     - Transmission gates on the sub plate have a dead band at ss_cold
+     - B
+     - Trim capacitor bottom node on an nfet to VSS, precharged to VREF and floating when off
+     - Carry bench in conversion order prints the largest change of trim node minus sub plate
+       over the bit cycles of off bits (``trim_node_lag_mv``) at every corner
+   * - DR9
+     - Same-side top-to-sub coupling adds to the bridge and moves the carry 1 LSB a femtofarad
+     - B
+     - Cx at most 0.2 fF by layout, a wire load in the schematic, Cb set from the extraction
+     - Cx is a 0.2 fF wire load in the cdac schematic and the carry rows run on it. The
+       extracted figure is not covered yet: the array is not drawn
+   * - DR10
+     - SNDR budget closed at 58.3 dB, not 59
+     - C
+     - Comparator noise at most 0.19 LSB rms at 125 C
+     - Comparator ``.noise`` estimate at ss_hot and ff_hot (``cmp_noise``); the model bench is
+       not built yet
+   * - DR11
+     - Offset sigma of 1 LSB would cost 7.5 % of full scale in input capacitance
+     - C
+     - Offset sigma at most 2 LSB, top-plate parasitic at most 17 fF a side
+     - Comparator bench prints its input capacitance in reset (``cin_ff``); the adc deck prints
+       the gain (1.022 at tt)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - R2.1
+     - DLY_IN rises again before the delay cell has reset, so the cell gives no new edge and the
+       conversion stalls, or a partly reset chain gives a short delay
+     - B
+     - The controller raises DLY_IN only while VALID is high and DLY_OUT is low. The delay cell
+       clears its output only once its ramp node is back above a high threshold (a NOR latch
+       between a low and a high threshold detector), so every stage has reset when DLY_OUT falls
+     - Delay cell bench restarts 2 ns after the output falls (project row ``delay_restart``);
+       ``ctrl_sim`` with a 1 ns comparator and a 3 ns delay-cell reset; the edge deck runs the
+       whole converter with the controller's bridges at 10 ps
+   * - R2.2
+     - At n* = 5 with o = 0.5 both search pairs touch an end and no rule sets TRIM
+     - B
+     - If neither pair stayed off the ends, the pair with the smaller abs(n_A - n_B) is kept
+       (the first on a tie)
+     - ``ctrl_sim`` sweeps n* from 1.5 to 5.5 with offsets in 0.05 LSB steps including v = 0.5;
+       ``tests/test_calibration.py``

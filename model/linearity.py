@@ -1,0 +1,52 @@
+"""Best-fit line, INL and power from a converter's records."""
+import numpy as np
+
+
+def best_fit(inputs, codes):
+    """Slope (codes a volt) and intercept of the least-squares line through the codes."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.shape != codes.shape or inputs.size < 3:
+        raise ValueError("need three or more inputs, each with its code")
+    if np.ptp(inputs) <= 0:
+        raise ValueError("the inputs must span a range")
+    slope, intercept = np.polyfit(inputs, codes, 1)
+    return slope, intercept
+
+
+def inl(inputs, codes):
+    """Distance of each code from the best-fit line, in the converter's own LSB."""
+    slope, intercept = best_fit(inputs, codes)
+    return np.asarray(codes, dtype=float) - (slope * np.asarray(inputs, dtype=float) + intercept)
+
+
+def worst(values):
+    """Largest magnitude, sign ignored."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values")
+    return float(np.max(np.abs(values)))
+
+
+def offset_lsb(inputs, codes):
+    """Where the best-fit line crosses zero input, against the ideal mid-step of code 512."""
+    slope, intercept = best_fit(inputs, codes)
+    return intercept - 511.5
+
+
+def gain(inputs, codes, nominal_lsb):
+    """Best-fit slope against the nominal one; above 1 means a short full scale."""
+    slope, _ = best_fit(inputs, codes)
+    return slope * nominal_lsb
+
+
+def average_power(time, currents, voltages, start, stop):
+    """Mean of the sum of current times voltage over [start, stop], trapezoidal."""
+    time = np.asarray(time, dtype=float)
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise ValueError("the window lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for current, voltage in zip(currents, voltages):
+        total += np.interp(grid, time, current) * np.interp(grid, time, voltage)
+    return float(np.trapezoid(total, grid) / (stop - start))
