@@ -151,8 +151,8 @@ def main():
         worst_max = max(worst_max, float(np.max(steps[code])))
 
     per_code = np.diff(mean_steps)
-    print(f"mean_step_code0_lsb = {mean_steps[0]:.4f}")
-    print(f"mean_step_code7_lsb = {mean_steps[7]:.4f}")
+    for code in CODES:
+        print(f"mean_step_code{code}_lsb = {mean_steps[code]:.4f}")
     print(f"trim_step_lsb = {np.mean(per_code):.4f}")
     print(f"ideal_code = {np.interp(1.0, mean_steps, np.arange(8)):.3f}")
     print(f"step_min_lsb = {worst_min:.4f}")
