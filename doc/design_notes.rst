@@ -45,6 +45,36 @@ The first estimate of the sub-plate parasitic was low, and the ideal trim code c
 tt instead of 3.5. It stays within 3.5 to 4.1 at every corner, inside the 2 to 5 that keeps both
 searches off their ends, so the bridge was left at 4.07 um.
 
+Comparator
+----------
+
+The noise estimate at ff_hot is 0.221 LSB rms against the 0.19 LSB budget at 125 C
+(``cmp_noise_hot``), while ss_hot gives 0.178. The .noise run shows white noise of the input pair
+(about 14 nV/rtHz) over an integration of only 0.36 ns, and flicker noise adds less than 1 %. The
+noise falls with the integration charge on DP and DN and with the pair's gm/ID, and both slow the
+decision at ss_cold with CM 0.8 V, which has 11.1 ns of its 15 ns. Three attempts were run with
+the comparator bench at ff_hot and ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Noise at ff_hot (LSB)
+     - Decision at ss_cold, CM 0.8 V (ns)
+   * - tail 1.5/2 instead of 1.5/1
+     - 0.206
+     - 16.3
+   * - 1.2 x 1.2 um MIM integration capacitor on DP and DN
+     - 0.199
+     - 14.4
+   * - tail 1.5/1.4 and 1 x 1 um integration capacitors
+     - 0.198
+     - 16.0
+
+None meets the budget with the decision row still met, so the comparator was left as it was and
+the row is listed as pending. A wider pair would raise gm/ID, but the input capacitance is already
+7.6 of its 8 fF.
+
 Delay cell
 ----------
 

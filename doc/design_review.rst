@@ -84,8 +84,9 @@ First review
      - SNDR budget closed at 58.3 dB, not 59
      - C
      - Comparator noise at most 0.19 LSB rms at 125 C
-     - Comparator ``.noise`` estimate at ss_hot and ff_hot (``cmp_noise``); the model bench is
-       not built yet
+     - Comparator ``.noise`` estimate at ss_hot and ff_hot (project row ``cmp_noise_hot``:
+       0.178 LSB at ss_hot, 0.221 LSB at ff_hot, missed and listed as pending); the model bench
+       is not built yet
    * - DR11
      - Offset sigma of 1 LSB would cost 7.5 % of full scale in input capacitance
      - C
