@@ -2,22 +2,19 @@ import numpy as np
 import pytest
 
 from model import calibration
-
-
-def line(ideal_code):
-    return [0.25 * (code - ideal_code) for code in range(8)]
+from test_calibration import carry_line
 
 
 @pytest.mark.parametrize("ideal_code", [2.0, 3.6, 5.0])
 def test_ideal_array_matches_the_carry_error_form(ideal_code):
     for offset in np.arange(-1.45, 1.46, 0.1):
-        by_error = calibration.calibrate(line(ideal_code), offset)
-        by_array = calibration.calibrate_array(calibration.Array.ideal(line(ideal_code)), offset)
+        by_error = calibration.calibrate(carry_line(ideal_code), offset)
+        by_array = calibration.calibrate_array(calibration.Array.ideal(carry_line(ideal_code)), offset)
         assert by_array.trim == by_error.trim
 
 
 def test_one_heavy_side_moves_only_its_own_search():
-    errors = line(3.5)
+    errors = carry_line(3.5)
     light = calibration.Array.ideal(errors)
     main_heavy = [value + 0.5 for value in light.main_lsb_n]
     heavy_n = calibration.Array(light.main_lsb_p, light.sub_p, main_heavy, light.sub_n)
@@ -36,7 +33,7 @@ def test_raised_units_take_the_binary_plates():
 
 
 def test_garbled_arrays_fail():
-    ideal = calibration.Array.ideal(line(3.0))
+    ideal = calibration.Array.ideal(carry_line(3.0))
     with pytest.raises(ValueError):
         calibration.Array(ideal.main_lsb_p[:7], ideal.sub_p, ideal.main_lsb_n, ideal.sub_n)
     with pytest.raises(ValueError):
