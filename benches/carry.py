@@ -21,7 +21,15 @@ OFFSETS_LSB = np.round(np.arange(-1.45, 1.451, 0.1), 2)
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.4g} {value}" for time, value in points) + ")"
+    # full precision: four digits collapse a 1 ns edge once the time passes 10 us
+    return "pwl(" + " ".join(f"{float(time):.15g} {float(value):.15g}" for time, value in points) + ")"
+
+
+def check_log(text):
+    """A warning of collapsed PWL points voids the run: ngspice goes on with the wrong edges."""
+    for line in text.splitlines():
+        if "non-increasing PWL" in line:
+            raise RuntimeError(f"ngspice: {line.strip()}")
 
 
 def edge(points, time, low, high, rising):
@@ -81,7 +89,7 @@ def deck(folder, vdd, vref, vcm):
                   f"xdp{bit} d{bit} bp{bit} vref 0 vdd plate_driver", f"xdn{bit} d{bit} bn{bit} vref 0 vdd plate_driver"]
     plates = " ".join(f"bp{bit}" for bit in range(8, -1, -1)) + " " + " ".join(f"bn{bit}" for bit in range(8, -1, -1))
     lines += [f"xdac topp topn subp subn {plates} trim2 trim1 trim0 pre_b2 pre_b1 pre_b0 track_b vref vdd 0 cdac",
-              f".tran 0.5n {end:.4g}",
+              f".tran 0.5n {end:.15g}",
               ".control", "run",
               "wrdata weights.dat v(topp) v(topn) v(subp) v(subn) v(xdac.tp0) v(xdac.tp1) v(xdac.tp2)"
               " v(xdac.tn0) v(xdac.tn1) v(xdac.tn2)",
@@ -129,6 +137,7 @@ def main():
     (folder / "carry.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / "weights.dat").exists():
         sys.exit(f"ngspice failed, see {folder / 'carry.log'}")
+    check_log(run.stdout + run.stderr)
     time, columns = read_wave(folder / "weights.dat")
     weights_p, weights_n, lag = weights(time, columns, vref)
 
