@@ -1,9 +1,13 @@
 raja-bridge conversion bench: untrimmed pass, reset, calibration, trimmed pass
 .include ../cells/raja_bridge.spice
 
-.param fs={0.97*vref}
-.param x0={-0.9*fs} x1={-0.9*fs*5/7} x2={-0.9*fs*3/7} x3={-0.9*fs/7}
-.param x4={0.9*fs/7} x5={0.9*fs*3/7} x6={0.9*fs*5/7} x7={0.9*fs}
+* the converter's own full scale (gain 1.022 at tt). The inputs lie 136 codes apart, so their
+* places in the 64-code period of the carry error step by 8 codes and cover it evenly; at 131
+* codes (eight inputs over exactly 0.9 of full scale) every input sits at the same place
+.param fs={vref/1.022}
+.param spacing={136*2*fs/1024}
+.param x0={-3.5*spacing} x1={-2.5*spacing} x2={-1.5*spacing} x3={-0.5*spacing}
+.param x4={0.5*spacing} x5={1.5*spacing} x6={2.5*spacing} x7={3.5*spacing}
 
 * supplies through board decoupling, metered at the pins
 vsupply vdd_board 0 {vdd}
@@ -38,11 +42,20 @@ xadc vdd 0 vref inp inn clk rst_n trim_ovr trim_in2 trim_in1 trim_in0 d9 d8 d7 d
 .save v(clk) v(rst_n) v(done) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .save v(trim_out2) v(trim_out1) v(trim_out0) v(inp_src) v(inn_src) v(xadc.topp) v(xadc.topn) v(xadc.dly_out)
 .save i(vmeter_vdd) i(vmeter_vref) v(vdd) v(vref)
+.save v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
+.save v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5) v(xadc.bn4) v(xadc.bn3) v(xadc.bn2) v(xadc.bn1) v(xadc.bn0)
+.save v(xadc.trim2) v(xadc.trim1) v(xadc.trim0)
 .tran 1n 64u
 
 .control
 run
 wrdata adc.dat v(clk) v(rst_n) v(done) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trim_out2) v(trim_out1) v(trim_out0) v(inp_src) v(inn_src) v(xadc.topp) v(xadc.topn) v(xadc.dly_out) i(vmeter_vdd) i(vmeter_vref) v(vdd) v(vref)
-.include cdac_caps.inc
++ v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
++ v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5) v(xadc.bn4) v(xadc.bn3) v(xadc.bn2) v(xadc.bn1) v(xadc.bn0)
++ v(xadc.trim2) v(xadc.trim1) v(xadc.trim0)
+
+* this sample's capacitors and junctions, which the post step reads by device name
+show c : capacitance > caps.txt
+show m : capbd capbs > devices.txt
 .endc
 .end

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from benches import flips, netlist  # noqa: E402
 from model import linearity  # noqa: E402
 
 PERIOD = 2e-6
@@ -15,7 +16,10 @@ TRIMMED_SAMPLES = [48.5e-6 + PERIOD * k for k in range(8)]
 SECOND_RESET = 20.6e-6
 SIGNALS = ["clk", "rst_n", "done", "cal_done", *[f"d{bit}" for bit in range(9, -1, -1)],
            "trim_out2", "trim_out1", "trim_out0", "inp_src", "inn_src", "topp", "topn", "dly_out",
-           "i_vdd", "i_vref", "vdd", "vref"]
+           "i_vdd", "i_vref", "vdd", "vref", *[f"bp{bit}" for bit in range(8, -1, -1)],
+           *[f"bn{bit}" for bit in range(8, -1, -1)], "trim2", "trim1", "trim0"]
+FLIP_BEFORE = 1e-9
+FLIP_AFTER = 20e-9
 
 
 def read_record(path):
@@ -55,6 +59,26 @@ def conversions(record, samples, half):
     return np.array(inputs), np.array(codes)
 
 
+def flip_steps(record, network, release, calibrated, half):
+    """TOPP - TOPN step at each calibration flip, as run and as the capacitors give it."""
+    time = record["time"]
+    result = []
+    for fall in crossings(time, record["clk"], half, rising=False, after=release):
+        if fall > calibrated:
+            break
+        delayed = crossings(time, record["dly_out"], half, after=fall)
+        if delayed.size == 0:
+            raise RuntimeError(f"no delay after the clock fall at {fall * 1e6:.2f} us")
+        before, after = delayed[0] - FLIP_BEFORE, delayed[0] + FLIP_AFTER
+        measured = ((at(record, "topp", after) - at(record, "topn", after))
+                    - (at(record, "topp", before) - at(record, "topn", before)))
+        plates = {f"b{side}{bit}": at(record, f"b{side}{bit}", after) - at(record, f"b{side}{bit}", before)
+                  for side in "pn" for bit in range(9)}
+        trim = sum((at(record, f"trim{bit}", delayed[0]) > half) << bit for bit in range(3))
+        result.append((measured, flips.top_step(network, trim, plates)))
+    return result
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     record = read_record(folder / "adc.dat")
@@ -84,18 +108,22 @@ def main():
     trim = sum((at(record, f"trim_out{bit}", TRIMMED_SAMPLES[0]) > half) << bit for bit in range(3))
     print(f"trim_code = {trim}")
 
-    flips = []
-    for fall in crossings(time, record["clk"], half, rising=False, after=release[0]):
-        if fall > calibrated[0]:
-            break
-        delayed = crossings(time, record["dly_out"], half, after=fall)
-        if delayed.size:
-            flip = delayed[0]
-            step = ((at(record, "topp", flip + 20e-9) - at(record, "topn", flip + 20e-9))
-                    - (at(record, "topp", flip - 1e-9) - at(record, "topn", flip - 1e-9)))
-            flips.append(step / nominal_lsb)
-    for step in flips:
-        print(f"flip_step_lsb = {step:.3f}")
+    network = flips.converter_network(
+        netlist.read_subcircuits((folder / "run.sp").read_text() + "\n" + (folder / "cells.spice").read_text()),
+        netlist.read_show((folder / "caps.txt").read_text()), netlist.read_show((folder / "devices.txt").read_text()))
+    for name, value in network.groups.items():
+        print(f"cap_{name}_ff = {value * 1e15:.4f}")
+    for name, value in network.parasitics.items():
+        print(f"{name}_ff = {value * 1e15:.4f}")
+
+    errors = []
+    for measured, predicted in flip_steps(record, network, release[0], calibrated[0], half):
+        print(f"flip_step_lsb = {measured / nominal_lsb:.4f}")
+        print(f"flip_predicted_lsb = {predicted / nominal_lsb:.4f}")
+        errors.append(abs(measured - predicted) / nominal_lsb)
+    if not errors:
+        raise RuntimeError("no calibration flip was found")
+    print(f"flip_error_max_lsb = {max(errors):.4f}")
 
     start = TRIMMED_SAMPLES[0] - 0.5e-6
     power = linearity.average_power(time, [record["i_vdd"], record["i_vref"]], [record["vdd"], record["vref"]],
