@@ -144,6 +144,10 @@ let pump_a_ds = across(v(vdd), v(xsw.pump_a))
 let pump_b_gs = across(v(xsw.pump_a), v(xsw.pump_b))
 let pump_b_gd = across(v(xsw.pump_a), v(vdd))
 let pump_b_ds = across(v(vdd), v(xsw.pump_b))
+let precharge_a_gs = across(v(vdd), v(xsw.pump_a))
+let precharge_a_ds = precharge_a_gs
+let precharge_b_gs = across(v(vdd), v(xsw.pump_b))
+let precharge_b_ds = precharge_b_gs
 let pass_gs = across(v(xsw.pass_gate), v(xsw.boot_top))
 let pass_gd = across(v(xsw.pass_gate), v(xsw.gate))
 let pass_ds = across(v(xsw.gate), v(xsw.boot_top))
@@ -169,7 +173,8 @@ let vmax_gs_v = max(max(max(max(inv_b_p_gs, inv_b_n_gs), max(inv_d_p_gs, inv_d_n
 + max(max(max(nor_p2_gs, nor_n2_gs), max(main_gs, sample_gs)),
 + max(max(max(clear_early_gs, clear_late_gs), max(recharge_gs, pump_a_gs)),
 + max(max(max(pump_b_gs, pass_gs), max(pass_on_gs, pass_start_gs)),
-+ max(max(pass_off_gs, stack_top_gs), max(stack_bottom_gs, stack_hold_gs))))))
++ max(max(max(pass_off_gs, stack_top_gs), max(stack_bottom_gs, stack_hold_gs)),
++ max(precharge_a_gs, precharge_b_gs))))))
 let vmax_gd_v = max(max(max(max(inv_b_p_gd, inv_d_p_gd), max(inv_e_p_gd, inv_f_p_gd)),
 + max(max(nor_p1_gd, nor_p2_gd), max(nor_n1_gd, nor_n2_gd))),
 + max(max(max(main_gd, sample_gd), max(clear_early_gd, clear_late_gd)),
@@ -181,7 +186,7 @@ let vmax_ds_v = max(max(max(max(inv_b_p_ds, inv_b_n_ds), max(inv_d_p_ds, inv_d_n
 + max(max(max(nor_p1_ds, nor_p2_ds), max(nor_n1_ds, main_ds)),
 + max(max(max(sample_ds, clear_early_ds), max(recharge_ds, pump_a_ds)),
 + max(max(max(pump_b_ds, pass_ds), max(pass_on_ds, pass_off_ds)),
-+ max(stack_top_ds, stack_bottom_ds)))))
++ max(max(stack_top_ds, stack_bottom_ds), max(precharge_a_ds, precharge_b_ds))))))
 let vmax_over_supply_v = max(max(vmax_gs_v, vmax_gd_v), vmax_ds_v) - supply_v
 
 * junctions: nfet diffusions against the substrate, pfet diffusions against their wells, and

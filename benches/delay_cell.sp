@@ -9,12 +9,13 @@ xdut in out vdd_dut 0 delay_cell
 cload out 0 5f
 
 * a restart 2 ns after the output falls, as a fast comparator would give
-vfast fast_src 0 pwl(0 0 900n 0 901n {vdd} 1000n {vdd} 1001n 0 1003n 0 1004n {vdd} 1200n {vdd} 1201n 0)
+* high for 200 ns, so that a delay past the 100 ns limit is still measured
+vfast fast_src 0 pwl(0 0 900n 0 901n {vdd} 1100n {vdd} 1101n 0 1103n 0 1104n {vdd} 1400n {vdd} 1401n 0)
 rfast fast_src fast 50
 xfast fast fout vdd 0 delay_cell
 cfast fout 0 5f
 
-.tran 0.05n 1300n
+.tran 0.05n 1500n
 .control
 run
 let half = v(vdd)[0]/2
