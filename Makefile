@@ -4,7 +4,7 @@ RTL_SOURCES := rtl/sar_ctrl_wrap.v rtl/sar_ctrl.sv
 COSIM_LIBRARY := $(BUILD)/rtl/sar_ctrl_wrap.so
 CTRL_BENCH := $(BUILD)/ctrl_tb/sar_ctrl_tb
 
-.PHONY: all rtl ctrl-sim clean test convert gmid cdac deps bench-%
+.PHONY: all rtl ctrl-sim clean test convert gmid cdac cdac-fresh layout crossings deps bench-%
 
 SHELL := /bin/bash
 CONFIG := signoff/raja_bridge.toml
@@ -16,7 +16,7 @@ all: rtl ctrl-sim
 deps:
 	python3 -m pip install -q -r requirements.txt
 
-test: deps rtl
+test: deps rtl layout cdac-fresh
 	python3 -m pytest -q
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config 2>&1 | tee $(BUILD)/$$(basename $$config .toml).signoff.log; \
@@ -37,6 +37,18 @@ gmid:
 
 cdac:
 	python3 cells/cdac_netlist.py
+
+# a fresh copy of the array netlist, which signoff compares with the committed one
+cdac-fresh:
+	python3 cells/cdac_netlist.py --out $(BUILD)/cdac
+
+# the drawn core, from source
+layout: deps
+	python3 layout/cdac.py
+
+# each block's shortest bench at the crossings of the operating range, outside CI
+crossings: rtl
+	bash sweeps/crossings.sh
 
 rtl: $(COSIM_LIBRARY)
 
