@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix.
+Each failure met while building the converter and drawing its array, with its cause and the fix.
 
 Sampling switch
 ---------------
@@ -34,6 +34,54 @@ carry bench runs measured trim code 0 in that window, and the top plate, sampled
 of 1.35 V, went below ground and clamped on a junction (a 12 LSB carry step). The carry bench now
 idles for two periods, and the adc bench holds reset for two.
 
+At the 1.98 V supply the switch's device pairs read 2.028 to 2.041 V, beyond the supply plus
+50 mV. A fast track_b edge kicked stack_mid 61 mV above VDD through the stack's gates, and
+nor_mid rising at the TRACK fall lifted track_f 50 mV above VDD through the NOR pfet's gate. Small
+MIM loads on track_b and track_f (2 x 2 um each) bring the worst pair to 2.013 V.
+
+From power-up pump_b was boosted while pump_a still sat below VDD, which put 2.09 V across
+pump_a's gate in the first cycles. Two diode-connected precharge devices now start both pump
+nodes near VDD - Vt.
+
+Swapping the NOR's pfets left nor_mid floating while TRACK was high, and it rose 0.28 V above VDD.
+The swap was reverted.
+
+A 3 x 3 um load on track_b slowed the stack at 1.62 V, so stack_mid fell before the gate and
+stack_top held 1.93 V. The load is 2 x 2 um, with a 1 x 1 um MIM on stack_mid and stack_hold at
+0.84 um. A 2 x 2 um MIM on stack_mid had cost 0.06 to 0.08 V of boost, because boot charge flowed
+into it at turn-on.
+
+Tying the pass-hold capacitor to VSS instead of boot_bottom stopped the bootstrap (a boost of
+0.08 V at fast, -40 C). It must stay on boot_bottom.
+
+Forward peaks at turn-off (``switch_junctions``) were attacked four times after the first cut.
+Figures are the worst junction bias from the switch bench at slow, -40 C, 1.98 V and at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Junction (V)
+     - Outcome
+   * - first cut
+     - 0.202 / 0.154
+     - the starting point (0.163 V at ss_cold)
+   * - edge loads, stack_mid capacitor, 4 x 4 um pass-hold capacitor
+     - 0.120 / 0.113
+     - kept; the gate-above-well term rose from 0.02-0.06 to 0.09-0.10 V
+   * - turn-off clamp from pass_gate to boot_bottom through series nfets on track_b and track_f
+     - 0.102 / 0.113
+     - dropped: the clamp's gate saw 2.051 V at slow, -40 C, 1.98 V
+   * - pass_start held on until track_f falls
+     - 0.103 / 0.121
+     - dropped: Vgs 2.053 V at ff_hot, settling 22.6 ns instead of 12.6 ns
+   * - stronger early clear and stack bottom device (0.84/0.15)
+     - 0.162 / 0.214
+     - dropped: worse
+
+The row stays listed as pending with 0.113 V. The clock nodes overshoot the rails by 20 to 50 mV
+at every edge, and each peak couples through a junction that is reverse-biased between edges.
+
 Bridge array and carry bench
 ----------------------------
 
@@ -44,6 +92,61 @@ plates at VCM + 0.6 V, so they end near VCM - 0.6 V as in a full-scale conversio
 The first estimate of the sub-plate parasitic was low, and the ideal trim code came out at 3.9 at
 tt instead of 3.5. It stays within 3.5 to 4.1 at every corner, inside the 2 to 5 that keeps both
 searches off their ends, so the bridge was left at 4.07 um.
+
+The carry bench wrote its PWL times with four significant digits. From 10 us on every 1 ns
+edge collapsed, so the trim and precharge changes for codes 3 to 7 landed on the track edge, and
+ngspice only warned. The times are now written in full, and the bench fails on that warning.
+
+The first drawing of the array gave 0.71 fF of same-side TOP-SUB coupling, 12.7 fF from TOP and
+36 fF from SUB to VSS. Magic counts any m4 over a capm as coupled to the m3 below, so the sub
+strap over the bridge added to the bridge and straps over dummies added to VSS. A single-row main
+array, spines outside the dummy rings, 0.4 um straps and the sub via at the bridge's corner
+brought these to 0.11, 6.7 and 18.6 fF.
+
+A short m3 link between the staggered main and sub rings broke Magic's met3.3c spacing rule near
+wide metal. It is an m2 link with two via2 now.
+
+On the extraction the ideal trim code fell to between -3.7 and -1.4 with the schematic's bridge
+of 4.07 um. Each unit carries about 0.8 fF of fringe to its bottom plate, and the sub plate 18.6 fF
+to VSS, which do not follow the MIM corner. The bridge was resized from the extraction to
+4.145 um, and one hundredth of a micron raises the ideal code by 0.7. Drawn about its centre
+with each edge on the 5 nm grid, a bridge of 4.155 um came out at 4.16 um and one of 4.145 um at
+4.15 um (Python rounds a half to even). LVS still matched within its 1 %, and only the cdac
+bench's coupling figure (0.21 fF against 0.2) showed it. The bridge is now drawn from a grid
+corner, with the vias that follow it.
+
+The first drawing of the trim bank put 7 to 17 fF on each trim node (long m1 buses down the
+column, m2 runs to the drains, plates beside VSS dummies). An off trim capacitor then still loads
+the sub plate through that node, and a trim step moved the carry step by only 0.178 LSB at ff_hot.
+The bank is now one column with its nodes leaving sideways to switches drawn at the same height,
+which brings the nodes to 1.9, 3.7 and 6.0 fF and the step to 0.197 LSB at ff_hot and 0.224 LSB
+at ss_cold. With every trim-node wiring capacitor removed from the extraction the step is still
+only 0.210 LSB at ff_hot, so the plan's 0.25 LSB does not hold on transistors. The range still
+straddles one LSB with margin at every corner, and a smaller step gives a finer trim, so
+the quarter units were kept.
+
+KLayout's deck wants via3 0.14 um from a capm, where Magic wants 0.08 um, and the bottom-plate
+rule of 1.2 um caught a via stack 4 nm short of it. The via tabs now sit 0.24 um from the capm's
+edge and the ring was moved out by 0.1 um.
+
+Converter bench
+---------------
+
+The eight DC inputs were spread evenly over 0.9 of full scale, 131 codes apart. That is two
+periods of the carry error plus three codes, so every input sat at the same place in the period
+and the untrimmed INL could not show the carry error. They are now 136 codes apart, which steps
+their places through the 64-code period by 8 codes. Eight DC codes still carry up to half an LSB
+of quantisation each, so the figure varies by about 0.5 LSB with the input's place against the
+code edges even on ideal weights.
+
+The flip residues were printed but compared with nothing. The post step now reads this run's
+capacitors, its extracted wiring and its junction capacitances from ngspice's show tables,
+finds each device's nets in the run's netlist, and solves the charge on the floating nodes for
+the bottom-plate steps that the run shows. ngspice's show command cuts a device name to 21
+characters, so a device whose cut name is not unique fails the step rather than being guessed.
+
+The offset is zero without mismatch, because the two branches are exact mirrors. With the fixed
+seeds it comes from the comparator's input pair and from the capacitor draw of the two arrays.
 
 Comparator
 ----------
@@ -88,6 +191,20 @@ cleared by a high-threshold one.
 
 The first static-power figure (1.4 uW) was the recharge of the bench's 100 nF decoupling through
 its 1 ohm, not the cell. The bench now meters the cell's own supply pin (0.6 nW at tt).
+
+The rail-gated starve device followed supply and temperature, so the delay ran from 17.4 ns at
+fast, -40 C, 1.98 V to 72.6 ns at ss_hot. The ramp now falls through a high-resistance poly
+resistor (ten 15 um pieces, about 160 kOhm) into 206 fF, so t_d follows RC and the low detector's
+trip point (0.31 to 0.46 VDD) instead. It gives 30.3 to 81.5 ns over the corners and 33.5 to
+58.2 ns at the crossings. The resistor is the kit's res_high_po, and a .noise run on one piece
+gave 4kTR for its 15.9 kOhm.
+
+The first RC version, with 340 kOhm, gave 94.9 ns at tt, and at ss_cold the delay passed the
+bench's 100 ns restart window, which voided the run. The resistor was halved and the window
+widened to 200 ns.
+
+The 2 um reset pfet could not recharge the 206 fF ramp within the 2 ns restart gap at ss_cold
+(restart ratio 0.948). At 4 um the ratio is 0.998.
 
 Controller
 ----------

@@ -1,0 +1,348 @@
+Crossings
+=========
+
+The four named corners put process, supply, temperature and the passives at matching
+extremes. A crossing moves one of them to the other end: slow transistors at the high supply,
+fast ones at the low supply or cold, and transistors at one extreme with resistors and
+capacitors at the other. The crossings are not sign-off corners and do not run in CI; each
+block's shortest bench runs once at each of them before the corners count as closed.
+
+``sweeps/crossings.toml`` includes ``signoff/raja_bridge.toml``, and with it the locked
+limits file (``signoff validate sweeps/crossings.toml`` reads it; the locked droop row is
+judged in the droop runs below). It adds two corners:
+
+``ss_cold_passives_low``
+   slow transistors, 1.62 V, -40 C, resistors and capacitors low
+
+``ff_hot_passives_high``
+   fast transistors, 1.98 V, 125 C, resistors and capacitors high
+
+``sweeps/crossings.sh`` runs ``signoff sim sweeps/crossings.toml BENCH --corner CORNER
+[--at VALUE] --out build/crossings/TAG`` for each bench in its list and each crossing below,
+one run at a time, and exits 1 if any run fails or misses a row. ``make crossings`` runs it
+for every bench in its list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Arguments
+   * - slow, -40 C, 1.98 V
+     - ``--corner ss_cold --at vdd=1.98``
+   * - fast, 125 C, 1.62 V
+     - ``--corner ff_hot --at vdd=1.62``
+   * - fast, -40 C, 1.98 V
+     - ``--corner ff_hot --at temp=-40``
+   * - slow, -40 C, 1.62 V, passives low
+     - ``--corner ss_cold_passives_low``
+   * - fast, 125 C, 1.98 V, passives high
+     - ``--corner ff_hot_passives_high``
+
+``--corner`` replaces each row's own corners, so rows that the project judges at one corner
+only (``switch_power`` and ``cmp_energy`` at tt, ``switch_off_current`` at ff_hot,
+``cmp_noise_hot`` at 125 C) are judged at every crossing here. The figures for the switch,
+delay cell, comparator and droop benches come from one run of ``sweeps/crossings.sh`` without
+mismatch, with the sampling switch and delay cell of this change; it exited 1 on the misses
+listed below. The carry and adc figures come from a later run of the same commands
+(``sweeps/crossings.sh carry``, and the five adc commands started side by side), on the
+extracted array, with the fixed mismatch seeds as well as without; those runs met every row
+that they judge.
+
+Sampling switch
+---------------
+
+Bench ``bootstrap_switch``. Stress is the largest voltage across any device pair over the
+cycle; the limit is 1.95 V at 1.62 and 1.8 V and 2.03 V at 1.98 V. At the time of this run the
+project's rows still carried 1.95 V at every corner, so the 1.98 V crossings printed as missed
+there; the rows are now split by supply, and the slow, -40 C, 1.98 V and fast, -40 C, 1.98 V
+cases are rows of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vmax_ds_v
+     - vmax_gd_v
+     - vmax_gs_v
+     - vmax_junction_fwd_v
+     - settle_time_ns
+     - off_current_na
+     - power_uw
+   * - ss_cold, vdd=1.98
+     - 2.009
+     - 2.009
+     - 2.010
+     - 0.120
+     - 14.9
+     - 0.00014
+     - 0.47
+   * - ff_hot, vdd=1.62
+     - 1.645
+     - 1.647
+     - 1.645
+     - 0.088
+     - 17.4
+     - 0.0077
+     - 0.99
+   * - ff_hot, temp=-40
+     - 2.011
+     - 2.013
+     - 2.011
+     - 0.102
+     - 8.8
+     - 0.00015
+     - 0.39
+   * - ss_cold_passives_low
+     - 1.715
+     - 1.662
+     - 1.662
+     - 0.116
+     - 19.6
+     - 0.00015
+     - 0.24
+   * - ff_hot_passives_high
+     - 2.000
+     - 2.002
+     - 2.000
+     - 0.109
+     - 15.5
+     - 0.0073
+     - 2.14
+
+Stress holds at every crossing. ``switch_junctions`` (max 0 V) is missed at every crossing as
+at the named corners: sub-nanosecond forward peaks of 0.09-0.12 V at turn-off, mostly the
+pass device's gate coupled below VSS (see the design notes).
+
+Delay cell
+----------
+
+Bench ``delay_cell``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - td_ns
+     - reset_ns
+     - restart_ratio
+     - static_uw
+   * - ss_cold, vdd=1.98
+     - 58.2
+     - 1.07
+     - 0.9999
+     - 0.0005
+   * - ff_hot, vdd=1.62
+     - 35.8
+     - 0.94
+     - 1.0000
+     - 0.139
+   * - ff_hot, temp=-40
+     - 33.5
+     - 0.75
+     - 1.0000
+     - 0.0003
+   * - ss_cold_passives_low
+     - 50.6
+     - 1.47
+     - 0.9999
+     - 0.0002
+   * - ff_hot_passives_high
+     - 50.0
+     - 0.78
+     - 1.0000
+     - 0.300
+
+Every delay row holds. The named corners give 30.3 ns (ff_hot) to 81.5 ns (ss_cold); before
+the resistor ramp, fast, -40 C, 1.98 V gave 17.4 ns.
+
+Comparator
+----------
+
+Bench ``comparator``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - decide_ns
+     - noise_lsb
+     - energy_pj
+     - residue_lsb
+     - cin_ff
+   * - ss_cold, vdd=1.98
+     - 2.40
+     - 0.115
+     - 0.476
+     - 0.00002
+     - 7.19
+   * - ff_hot, vdd=1.62
+     - 2.49
+     - 0.210
+     - 0.381
+     - 0.00007
+     - 7.82
+   * - ff_hot, temp=-40
+     - 1.73
+     - 0.134
+     - 0.490
+     - 0.00008
+     - 7.86
+   * - ss_cold_passives_low
+     - 11.08
+     - 0.103
+     - 0.280
+     - 0.00010
+     - 7.64
+   * - ff_hot_passives_high
+     - 1.52
+     - 0.221
+     - 0.647
+     - 0.00002
+     - 7.48
+
+Two crossings miss rows, both at 125 C with fast transistors. ``cmp_noise_hot`` reads 0.210 LSB
+at 1.62 V and 0.221 LSB with high passives, against 0.19; it is the miss already pending at
+ff_hot (0.221 LSB). ``cmp_energy`` reads 0.647 pJ with high passives against 0.6 pJ, a row
+that the project judges at tt only; ff_hot itself reads 0.646 pJ. The decision at slow,
+-40 C, 1.62 V with low passives takes 11.1 ns of its 15 ns, as at ss_cold.
+
+Droop
+-----
+
+Bench ``droop`` (locked row ``droop``, max 0.25 LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - droop_lsb
+   * - ss_cold, vdd=1.98
+     - 0.0019
+   * - ff_hot, vdd=1.62
+     - 0.0008
+   * - ff_hot, temp=-40
+     - 0.0021
+   * - ss_cold_passives_low
+     - 0.0017
+   * - ff_hot_passives_high
+     - 0.0018
+
+Bridge array
+------------
+
+Bench ``carry`` on the extracted array, two seeded samples at each crossing; each cell gives the
+range over the two samples. The capacitor corner moves the MIM against the wiring that the
+extraction fixes, so the ideal code follows ``cap`` and not the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - step_min_lsb
+     - step_max_lsb
+     - code 0 / code 7 mean step
+     - trim_step_lsb
+     - ideal_code
+     - codes picked
+   * - ss_cold, vdd=1.98
+     - 0.691-0.871
+     - 1.082-1.137
+     - 0.04-0.08 / 1.61-1.65
+     - 0.224
+     - 3.84-4.00
+     - 3-4
+   * - ff_hot, vdd=1.62
+     - 0.715-0.805
+     - 1.020-1.078
+     - 0.32-0.37 / 1.70-1.75
+     - 0.197
+     - 3.07-3.25
+     - 2-3
+   * - ff_hot, temp=-40
+     - 0.715-0.805
+     - 1.020-1.078
+     - 0.32-0.37 / 1.71-1.75
+     - 0.197
+     - 3.06-3.24
+     - 2-3
+   * - ss_cold_passives_low
+     - 0.723-0.813
+     - 1.027-1.094
+     - 0.33-0.38 / 1.71-1.75
+     - 0.196
+     - 3.04-3.22
+     - 2-3
+   * - ff_hot_passives_high
+     - 0.684-0.867
+     - 1.074-1.129
+     - 0.04-0.07 / 1.60-1.64
+     - 0.224
+     - 3.86-4.02
+     - 3-4
+
+Every carry row holds at every crossing.
+
+Converter
+---------
+
+Bench ``adc``, the whole converter with its controller, on the extracted array, at every
+crossing (every block moved in this change), without mismatch and with the two fixed seeds.
+INL is over the eight DC inputs after the controller's own calibration; cells with two figures
+give the nominal run first and then the range over the seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - inl_max_lsb
+     - inl_untrimmed_max_lsb
+     - cal_periods
+     - trim_code
+     - offset_lsb (seeds)
+     - gain
+     - flip_error_max_lsb
+   * - ss_cold, vdd=1.98
+     - 0.417; 0.405-0.464
+     - 0.810
+     - 8; 14
+     - 4
+     - -3.25 to 3
+     - 1.016
+     - 0.006; 0.007
+   * - ff_hot, vdd=1.62
+     - 0.417; 0.417-0.464
+     - 0.643
+     - 8; 14
+     - 3
+     - -2.63 to 4.5
+     - 1.031
+     - 0.007; 0.011
+   * - ff_hot, temp=-40
+     - 0.810; 0.583
+     - 0.429
+     - 8; 8-14
+     - 3
+     - -3 to 3
+     - 1.027
+     - 0.007; 0.010
+   * - ss_cold_passives_low
+     - 0; 0-0.75
+     - 0
+     - 8; 8-14
+     - 3
+     - -3 to 3
+     - 1.030
+     - 0.007; 0.009
+   * - ff_hot_passives_high
+     - 0.405; 0.405-0.464
+     - 0.643
+     - 8; 8-14
+     - 3-4
+     - -3 to 4.25
+     - 1.021
+     - 0.006; 0.007
+
+Every converter row holds at every crossing (inl_typ and inl_corners, cal_periods and
+cal_periods_mismatch, flip_residue and flip_residue_mismatch, and power, which reads 4.1 to
+12.4 uW). An INL of 0 means that all eight codes lay on one straight line, which eight
+quantised DC inputs can do; it is no finer measure of the transfer than the others.
