@@ -25,11 +25,11 @@ test: deps rtl layout cdac-fresh
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # the main job: one conversion run at typical, transistors and controller
-convert: deps rtl
+convert: deps rtl layout
 	signoff sim $(CONFIG) adc --corner tt --samples 0
 
 # one bench at one corner, e.g. make bench-carry CORNER=ss_cold
-bench-%: rtl
+bench-%: rtl layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 gmid:
@@ -47,7 +47,7 @@ layout: deps
 	python3 layout/cdac.py
 
 # each block's shortest bench at the crossings of the operating range, outside CI
-crossings: rtl
+crossings: rtl layout
 	bash sweeps/crossings.sh
 
 rtl: $(COSIM_LIBRARY)

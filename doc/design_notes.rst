@@ -146,7 +146,9 @@ the bottom-plate steps that the run shows. ngspice's show command cuts a device 
 characters, so a device whose cut name is not unique fails the step rather than being guessed.
 
 The offset is zero without mismatch, because the two branches are exact mirrors. With the fixed
-seeds it comes from the comparator's input pair and from the capacitor draw of the two arrays.
+seeds it reads -3.25 to +4.38 LSB over the corners (the CI run's adc bench). It comes from the
+comparator's input pair and from the capacitor draw of the two arrays. Calibration needs it
+within 7 LSB.
 
 Comparator
 ----------
@@ -177,6 +179,12 @@ the comparator bench at ff_hot and ss_cold:
 None meets the budget with the decision row still met, so the comparator was left as it was and
 the row is listed as pending. A wider pair would raise gm/ID, but the input capacitance is already
 7.6 of its 8 fF.
+
+The comparator's energy is 0.405 pJ a decision at tt but 0.646 pJ at ff_hot, over the 0.6 pJ
+that the power budget gives it, and 0.647 pJ at fast, 125 C, 1.98 V with high passives. The
+budget is a tt figure, and the converter's power at tt is about 4 uW against its 30 uW, so the
+comparator was not changed. The stretch row ``cmp_energy_corners`` prints the figure at every
+corner.
 
 Delay cell
 ----------

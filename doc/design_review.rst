@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reading and hand calculation, and a second
-time later by reading only. Each finding is listed with the case that fails, its severity
+The plan was reviewed once before design work, by reading and hand calculation, a second time
+later by reading only, and a third time after the first landing, by reading the netlists, the
+benches and one conversion's waveforms and by rerunning some benches. Each finding is listed with the case that fails, its severity
 (A blocks the specification, B costs a row, C costs margin), the fix and the run that now covers
 it. Figures quoted here come from the runs named in the last column; rows that are not yet
 covered say so.
@@ -41,9 +42,10 @@ First review
      - B
      - Decision 1 and every flip wait for the first DLY_OUT after the CLK fall, and one more delay
        passes before a trial's first decision
-     - The adc deck prints TOPP - TOPN 20 ns after each flip (``flip_step_lsb``). Not covered in
-       full: the comparison with the value from the printed capacitors is not made, because the
-       schematic's sub-plate parasitic includes device junctions that the deck does not print
+     - The adc post step compares TOPP - TOPN 20 ns after each flip (``flip_step_lsb``) with the
+       step that the run's own capacitors, extracted wiring and junctions give for the plate
+       steps that the run shows (``flip_predicted_lsb``); project rows ``flip_residue`` and
+       ``flip_residue_mismatch`` (0.05 LSB) at every corner and seed (see L4)
    * - DR4
      - Carry steps defined on codes 32k + 31, which stay at 1 LSB and never see code 512
      - B
@@ -73,13 +75,18 @@ First review
      - B
      - Trim capacitor bottom node on an nfet to VSS, precharged to VREF and floating when off
      - Carry bench in conversion order prints the largest change of trim node minus sub plate
-       over the bit cycles of off bits (``trim_node_lag_mv``) at every corner
+       over the bit cycles of off bits (``trim_node_lag_mv``) at every corner; on the extracted
+       array an off node follows the sub plate through its own 1.9 to 6 fF of wiring, which the
+       carry rows include
    * - DR9
      - Same-side top-to-sub coupling adds to the bridge and moves the carry 1 LSB a femtofarad
      - B
      - Cx at most 0.2 fF by layout, a wire load in the schematic, Cb set from the extraction
-     - Cx is a 0.2 fF wire load in the cdac schematic and the carry rows run on it. The
-       extracted figure is not covered yet: the array is not drawn
+     - The cdac is drawn and extracted. Its own bench (``signoff/cdac.toml``, row ``coupling``)
+       reads 0.114 to 0.115 fF a side over the four corners, and the extraction holds 0.113 fF.
+       The bridge (4.145 um) was set from the extraction at both capacitor corners: ideal code
+       3.20 at ff_hot to 4.10 at ss_cold (row ``ideal_code``, 2 to 5). The carry rows run on the
+       extraction at every corner and seed (``signoff/raja_bridge.toml``)
    * - DR10
      - SNDR budget closed at 58.3 dB, not 59
      - C
@@ -123,3 +130,78 @@ Second review
        (the first on a tie)
      - ``ctrl_sim`` sweeps n* from 1.5 to 5.5 with offsets in 0.05 LSB steps including v = 0.5;
        ``tests/test_calibration.py``
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - L1
+     - A device that switches rail to rail sees the whole 1.98 V supply, so 1.95 V across a
+       device cannot hold there; the switch read 2.028 V (Vds) and 2.035 V (gate) at ff_hot and
+       2.041 and 2.039 V at slow, -40 C, 1.98 V
+     - B
+     - Budget split by supply: 1.95 V at 1.62 and 1.8 V, the supply plus 50 mV (2.03 V) at
+       1.98 V. Edge overshoot that coupled through the stack's and the NOR's gates is damped by
+       small MIM loads on track_b and track_f, and the pump nodes are precharged
+     - Switch bench, project rows ``switch_stress``, ``switch_stress_gate`` and
+       ``switch_stress_source`` at tt, ss_cold and ss_hot, their ``_high_supply`` twins at
+       ff_hot, and the crossing rows ``switch_stress_slow_high_supply``,
+       ``switch_stress_gate_slow_high_supply`` and ``switch_stress_fast_cold``
+   * - L2
+     - The carry bench wrote PWL times with four significant digits, so from 10 us on the trim
+       and precharge edges collapsed onto the track edge
+     - B
+     - Full-precision times; the bench fails on ngspice's non-increasing PWL warning
+     - Carry bench at every corner and seed; ``tests/test_carry_deck.py``
+   * - L3
+     - Calibration time and offset were judged without mismatch, where the offset is zero and
+       the second search pair never runs
+     - B
+     - Locked row ``cal_periods_mismatch``; the offset is printed with the seeds
+     - Adc bench with its two seeded samples at every corner
+   * - L4
+     - DR3's comparison of the flip residues with the capacitors was not made
+     - B
+     - The adc post step solves the charge on the floating top, sub and trim nodes for the plate
+       steps that the run shows, with the run's own capacitors and junctions read from ngspice
+     - Project rows ``flip_residue`` and ``flip_residue_mismatch`` (0.05 LSB) at every corner
+       and seed; ``tests/test_flips.py``
+   * - L5
+     - Calibration resolution is one trim code, so a carry goal of 1 +- 0.25 LSB needs a pick
+       within half a code
+     - C
+     - None yet. On the extracted array a trim code moves the carry step by 0.20 to 0.22 LSB
+       (not the planned 0.25), so a pick one code off costs at most about 0.2 LSB
+     - Not covered yet: the model's calibration under noise, with the model bench
+   * - L6
+     - Comparator energy was judged at tt only and reads 0.646 pJ at ff_hot against the 0.6 pJ
+       budget
+     - C
+     - The energy is printed at every corner; the budget stays a tt figure because power has
+       wide margin (about 4 uW against 30 uW)
+     - Stretch row ``cmp_energy_corners`` at every corner; the design notes give the ff_hot
+       figure
+   * - L7
+     - Eight inputs spread evenly over 0.9 of full scale lie 131 codes apart and alias the
+       64-code carry error, so the untrimmed INL could not show it
+     - B
+     - The inputs lie 136 codes apart and step through the carry period by 8 codes
+     - Adc bench (``inl_typ``, ``inl_corners``, ``inl_untrimmed``) at every corner and seed
+   * - Crossings
+     - At fast, -40 C, 1.98 V the delay cell gave 17.4 ns against its 25 ns floor; at slow,
+       -40 C, 1.98 V the switch's pairs went past 2.03 V
+     - B
+     - The delay ramp falls through a poly resistor (30 to 82 ns over the corners); the switch
+       as in L1
+     - Project rows ``delay_range_fast_cold`` and the switch crossing rows; every block's
+       shortest bench and the adc bench at the five crossings (``make crossings``, recorded on the
+       Crossings page)
+
