@@ -109,7 +109,7 @@ def read_show(text):
     devices, columns = {}, []
     for line in text.splitlines():
         tokens = line.split()
-        if len(tokens) < 2 or line.lstrip().endswith(":") or ":" in tokens[0]:
+        if len(tokens) < 2 or tokens[0].startswith("*") or ":" in tokens[0]:
             continue
         label, values = tokens[0], tokens[1:]
         if label == "device":

@@ -1,4 +1,4 @@
-* small converter for the flip-step tests: one capacitor a bit
+* small converter for the flip-step tests, one capacitor a bit, written by tests/cases/make_flip_cases.py
 .subckt cdac TOPP TOPN SUBP SUBN BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 TRIM2 TRIM1 TRIM0 PRE_B2 PRE_B1 PRE_B0 TRACK_B VREF VDD VSS
 XPM8 TOPP BP8 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XPM7 TOPP BP7 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
