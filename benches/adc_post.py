@@ -42,8 +42,13 @@ def at(record, name, when):
     return float(np.interp(when, record["time"], record[name]))
 
 
+def bits_at(record, prefix, count, when, half):
+    """The number that signals prefix0..prefix{count-1}, bit 0 first, read as logic at a time."""
+    return sum((at(record, f"{prefix}{bit}", when) > half) << bit for bit in range(count))
+
+
 def code_at(record, when, half):
-    return sum((at(record, f"d{bit}", when) > half) << bit for bit in range(10))
+    return bits_at(record, "d", 10, when, half)
 
 
 def conversions(record, samples, half):
@@ -74,7 +79,7 @@ def flip_steps(record, network, release, calibrated, half):
                     - (at(record, "topp", before) - at(record, "topn", before)))
         plates = {f"b{side}{bit}": at(record, f"b{side}{bit}", after) - at(record, f"b{side}{bit}", before)
                   for side in "pn" for bit in range(9)}
-        trim = sum((at(record, f"trim{bit}", delayed[0]) > half) << bit for bit in range(3))
+        trim = bits_at(record, "trim", 3, delayed[0], half)
         result.append((measured, flips.top_step(network, trim, plates)))
     return result
 
@@ -105,7 +110,7 @@ def main():
     clock_rises = crossings(time, record["clk"], half, after=release[0])
     periods = int(np.count_nonzero(clock_rises <= calibrated[0] + 5e-9))
     print(f"cal_periods = {periods}")
-    trim = sum((at(record, f"trim_out{bit}", TRIMMED_SAMPLES[0]) > half) << bit for bit in range(3))
+    trim = bits_at(record, "trim_out", 3, TRIMMED_SAMPLES[0], half)
     print(f"trim_code = {trim}")
 
     network = flips.converter_network(

@@ -137,4 +137,3 @@ def shown(devices, leaf, parameter):
     if entry is None or parameter not in entry:
         raise KeyError(f"{leaf.name}: no {parameter} in the show table")
     return entry[parameter]
-
