@@ -4,7 +4,7 @@ RTL_SOURCES := rtl/sar_ctrl_wrap.v rtl/sar_ctrl.sv
 COSIM_LIBRARY := $(BUILD)/rtl/sar_ctrl_wrap.so
 CTRL_BENCH := $(BUILD)/ctrl_tb/sar_ctrl_tb
 
-.PHONY: all rtl ctrl-sim clean test convert gmid cdac cdac-fresh layout crossings deps bench-%
+.PHONY: all rtl ctrl-sim ctrl-reset ctrl-flow clean test convert gmid cdac cdac-fresh layout crossings deps bench-%
 
 SHELL := /bin/bash
 CONFIG := signoff/raja_bridge.toml
@@ -69,8 +69,30 @@ $(CTRL_BENCH): rtl/sar_ctrl.sv rtl/tb/sar_ctrl_tb.cpp
 		rtl/sar_ctrl.sv rtl/tb/sar_ctrl_tb.cpp > $(BUILD)/ctrl_tb/build.log 2>&1 \
 		|| { tail -n 30 $(BUILD)/ctrl_tb/build.log; exit 1; }
 
-ctrl-sim: $(CTRL_BENCH)
-	$(CTRL_BENCH)
+# the calibrations the bench expects, from the Python model of the rule
+CTRL_EXPECTED := $(BUILD)/ctrl_tb/expected_calibration.txt
+
+$(CTRL_EXPECTED): rtl/tb/expected_calibration.py model/calibration.py
+	mkdir -p $(BUILD)/ctrl_tb
+	python3 rtl/tb/expected_calibration.py $@
+
+ctrl-sim: $(CTRL_BENCH) $(CTRL_EXPECTED)
+	$(CTRL_BENCH) $(CTRL_EXPECTED)
+
+# the controller has no delays, so its want of a time unit is harmless
+CTRL_RESET := $(BUILD)/ctrl_reset/sar_ctrl_reset_tb.vvp
+
+$(CTRL_RESET): rtl/sar_ctrl.sv rtl/tb/sar_ctrl_reset_tb.sv
+	mkdir -p $(BUILD)/ctrl_reset
+	iverilog -g2012 -Wall -Wno-timescale -o $@ rtl/sar_ctrl.sv rtl/tb/sar_ctrl_reset_tb.sv || { rm -f $@; exit 1; }
+
+ctrl-reset: $(CTRL_RESET)
+	vvp -n $(CTRL_RESET)
+
+# the controller through the kit's stock OpenROAD flow, then timed alone at each corner;
+# its work goes to SIGNOFF_DIR/flow under signoff, else to build/flow
+ctrl-flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

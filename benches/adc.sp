@@ -44,7 +44,7 @@ xadc vdd 0 vref inp inn clk rst_n trim_ovr trim_in2 trim_in1 trim_in0 d9 d8 d7 d
 .save i(vmeter_vdd) i(vmeter_vref) v(vdd) v(vref)
 .save v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
 .save v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5) v(xadc.bn4) v(xadc.bn3) v(xadc.bn2) v(xadc.bn1) v(xadc.bn0)
-.save v(xadc.trim2) v(xadc.trim1) v(xadc.trim0)
+.save v(xadc.trim2) v(xadc.trim1) v(xadc.trim0) v(xadc.outp) v(xadc.valid)
 .tran 1n 64u
 
 .control
@@ -52,7 +52,7 @@ run
 wrdata adc.dat v(clk) v(rst_n) v(done) v(cal_done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trim_out2) v(trim_out1) v(trim_out0) v(inp_src) v(inn_src) v(xadc.topp) v(xadc.topn) v(xadc.dly_out) i(vmeter_vdd) i(vmeter_vref) v(vdd) v(vref)
 + v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4) v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(xadc.bp0)
 + v(xadc.bn8) v(xadc.bn7) v(xadc.bn6) v(xadc.bn5) v(xadc.bn4) v(xadc.bn3) v(xadc.bn2) v(xadc.bn1) v(xadc.bn0)
-+ v(xadc.trim2) v(xadc.trim1) v(xadc.trim0)
++ v(xadc.trim2) v(xadc.trim1) v(xadc.trim0) v(xadc.outp) v(xadc.valid)
 
 * this sample's capacitors and junctions, which the post step reads by device name
 show c : capacitance > caps.txt

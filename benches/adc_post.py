@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from benches import flips, netlist  # noqa: E402
-from model import linearity  # noqa: E402
+from model import converter, linearity  # noqa: E402
 
 PERIOD = 2e-6
 UNTRIMMED_SAMPLES = [4.5e-6 + PERIOD * k for k in range(8)]
@@ -17,8 +17,10 @@ SECOND_RESET = 20.6e-6
 SIGNALS = ["clk", "rst_n", "done", "cal_done", *[f"d{bit}" for bit in range(9, -1, -1)],
            "trim_out2", "trim_out1", "trim_out0", "inp_src", "inn_src", "topp", "topn", "dly_out",
            "i_vdd", "i_vref", "vdd", "vref", *[f"bp{bit}" for bit in range(8, -1, -1)],
-           *[f"bn{bit}" for bit in range(8, -1, -1)], "trim2", "trim1", "trim0"]
+           *[f"bn{bit}" for bit in range(8, -1, -1)], "trim2", "trim1", "trim0", "outp", "valid"]
 FLIP_BEFORE = 1e-9
+# decisions below this common mode measure the offset late in a conversion
+LOW_COMMON = 0.3
 FLIP_AFTER = 20e-9
 
 
@@ -84,6 +86,38 @@ def flip_steps(record, network, release, calibrated, half):
     return result
 
 
+def decisions(record, start, stop, half):
+    """Every decision in [start, stop]: TOPP - TOPN and the common mode as it begins, and its outcome."""
+    time = record["time"]
+    begins = crossings(time, record["dly_out"], half, after=start)
+    found = []
+    for strobe in crossings(time, record["valid"], half, after=start):
+        if strobe > stop:
+            break
+        begun = begins[begins < strobe]
+        if begun.size == 0:
+            raise RuntimeError(f"no delay before the decision at {strobe * 1e6:.3f} us")
+        top_p, top_n = at(record, "topp", begun[-1]), at(record, "topn", begun[-1])
+        found.append((top_p - top_n, (top_p + top_n) / 2, at(record, "outp", strobe + 1e-9) > half))
+    if not found:
+        raise RuntimeError(f"no decision between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+    return found
+
+
+def measured_offset(found):
+    """Offset that the decisions allow (middle of their bounds), its bracket and common mode."""
+    low, high = converter.offset_bounds([(difference, bit) for difference, _, bit in found])
+    return (low + high) / 2, high - low, float(np.mean([common for _, common, _ in found]))
+
+
+def model_codes(network, vref, vcm, comparator, inputs, trim):
+    """The model's codes for the run's inputs, from the run's capacitors and measured offsets."""
+    plates = {side: [f"b{side}{bit}" for bit in converter.PLATE_BITS] for side in converter.SIDES}
+    branches = converter.Branches(network.capacitors, plates, network.trim_nodes)
+    model = converter.Converter(converter.weight_table(branches), vref, vcm, comparator)
+    return model.convert(inputs, trim)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     record = read_record(folder / "adc.dat")
@@ -129,6 +163,29 @@ def main():
     if not errors:
         raise RuntimeError("no calibration flip was found")
     print(f"flip_error_max_lsb = {max(errors):.4f}")
+
+    # the comparator's offset, measured in this run: at the calibration's common mode from its
+    # decisions, and low in the conversion from the untrimmed pass's late decisions
+    offsets = []
+    for label, found in (("cal", decisions(record, release[0], calibrated[0], half)),
+                         ("low", [entry for entry in decisions(record, UNTRIMMED_SAMPLES[0], SECOND_RESET, half)
+                                  if entry[1] < LOW_COMMON])):
+        offset, bracket, common = measured_offset(found)
+        print(f"{label}_offset_lsb = {offset / nominal_lsb:.4f}")
+        print(f"{label}_offset_bracket_lsb = {bracket / nominal_lsb:.4f}")
+        print(f"{label}_offset_common_v = {common:.4f}")
+        offsets.append((common, offset))
+    offsets.sort()
+    comparator = converter.Comparator(np.array([common for common, _ in offsets]),
+                                      np.array([offset for _, offset in offsets]), np.zeros(2))
+
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    plate_vref = at(record, "vref", TRIMMED_SAMPLES[0])
+    for label, inputs, codes, code in (("untrimmed", inputs_u, codes_u, 0), ("trimmed", inputs_t, codes_t, trim)):
+        model = model_codes(network, plate_vref, vcm, comparator, inputs, code)
+        print(f"model_codes_{label} = {' '.join(str(value) for value in model)}".replace(" = ", ": ", 1))
+        error = linearity.worst(model - codes)
+        print(f"model_err{'' if label == 'trimmed' else '_untrimmed'}_max_lsb = {error:.0f}")
 
     start = TRIMMED_SAMPLES[0] - 0.5e-6
     power = linearity.average_power(time, [record["i_vdd"], record["i_vref"]], [record["vdd"], record["vref"]],

@@ -37,7 +37,7 @@ def edge(points, time, low, high, rising):
     points += [(time, before), (time + 1e-9, after)]
 
 
-def deck(folder, vdd, vref, vcm):
+def deck(folder, vdd, vref, vcm, extra=()):
     end = PERIOD * (len(CODES) + WARM_UP)
     track, track_b = [(0, vdd)], [(0, 0)]
     trim = {bit: [(0, 0)] for bit in range(3)}
@@ -93,7 +93,7 @@ def deck(folder, vdd, vref, vcm):
               ".control", "run",
               "wrdata weights.dat v(topp) v(topn) v(subp) v(subn) v(xdac.tp0) v(xdac.tp1) v(xdac.tp2)"
               " v(xdac.tn0) v(xdac.tn1) v(xdac.tn2)",
-              ".endc", ".end"]
+              *extra, ".endc", ".end"]
     path = folder / "carry.sp"
     path.write_text("\n".join(lines) + "\n")
     return path

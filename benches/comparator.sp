@@ -120,13 +120,13 @@ set nearly = "$&nearly"
 set lsb = "$&lsb"
 destroy all
 
-* offset: binary search on the trip point, 11 steps over +-30 mV
+* offset: binary search on the trip point, 14 steps over +-250 mV
 set trips = ( )
 foreach cm 0.75 0.15 0.1 0.45 0.8
-  let low = -0.03
-  let high = 0.03
+  let low = -0.25
+  let high = 0.25
   let step = 0
-  while step < 11
+  while step < 14
     let diff = (low + high)/2
     let vp = $cm + diff/2
     let vn = $cm - diff/2
@@ -144,6 +144,7 @@ foreach cm 0.75 0.15 0.1 0.45 0.8
   end
   let trip = (low + high)/2
   set trips = ( $trips "$&trip" )
+  echo "trip at cm $cm: $&trip"
 end
 let offset_mv = $trips[1]*1000
 let offset_shift_lsb = ($trips[2] - $trips[1])/$lsb
@@ -156,6 +157,7 @@ set decides = ( )
 set integrations = ( )
 set holds = ( )
 let wrong = 0
+let shortest = 1
 let index = 3
 foreach cm 0.1 0.45 0.8
   let worst = 0
@@ -172,6 +174,14 @@ foreach cm 0.1 0.45 0.8
     end
     if decide > worst
       let worst = decide
+    end
+    if $sign > 0
+      meas tran lead trig v(outp1) val=$half rise=1 targ v(valid1) val=$half rise=1 > /dev/null
+    else
+      meas tran lead trig v(outn1) val=$half rise=1 targ v(valid1) val=$half rise=1 > /dev/null
+    end
+    if lead < shortest
+      let shortest = lead
     end
     if $sign > 0
       let preamp = (v(x1.dp) + v(x1.dn))/2
@@ -199,6 +209,8 @@ set decide_cm0p45_ns = "$&decide_cm0p45_ns"
 set decide_cm0p8_ns = "$&decide_cm0p8_ns"
 set decide_ns = "$&decide_ns"
 set decide_wrong = "$&wrong"
+let valid_lead_ns = shortest*1e9
+set valid_lead_ns = "$&valid_lead_ns"
 
 * kickback residue and energy: nine one-way decisions from each sampled common mode
 set residues = ( )
@@ -282,6 +294,7 @@ echo "decide_cm0p1_ns = $decide_cm0p1_ns"
 echo "decide_cm0p45_ns = $decide_cm0p45_ns"
 echo "decide_cm0p8_ns = $decide_cm0p8_ns"
 echo "decide_wrong = $decide_wrong"
+echo "valid_lead_ns = $valid_lead_ns"
 echo "residue_lsb = $residue_lsb"
 echo "residue_decisions = $residue_decisions"
 echo "energy_pj = $energy_pj"

@@ -17,6 +17,7 @@ class Network:
     trim_nodes: dict
     groups: dict
     parasitics: dict
+    units: tuple = ()
 
 
 def instance_of(subcircuit, name):
@@ -26,11 +27,20 @@ def instance_of(subcircuit, name):
     raise KeyError(f"no instance {name} in {subcircuit.name}")
 
 
-def converter_network(subcircuits, capacitances, devices, top="xadc", cell="raja_bridge"):
-    """Capacitors of the cdac, the sampling switches' top-plate junctions and the comparator."""
+def converter_network(subcircuits, capacitances, devices, top="xadc", cell="raja_bridge",
+                      comparator_input=COMPARATOR_INPUT_F):
+    """Capacitors of the cdac, the sampling switches' top-plate junctions and the comparator.
+
+    top is the converter's instance path and cell its subcircuit; with top "" the cdac and
+    the switches sit in the deck itself.
+    """
     parent = subcircuits[cell]
+
+    def path(name):
+        return f"{top}.{name}" if top else name
+
     dac = instance_of(parent, "xdac")
-    leaves = netlist.flatten(subcircuits, dac.model, f"{top}.xdac", dac.nodes)
+    leaves = netlist.flatten(subcircuits, dac.model, path("xdac"), dac.nodes)
 
     mims, others = [], []
     for leaf in leaves:
@@ -56,13 +66,14 @@ def converter_network(subcircuits, capacitances, devices, top="xadc", cell="raja
     # switch junctions and comparator input on each top plate
     for switch, top_plate in (("xswp", SIDES["p"][0]), ("xswn", SIDES["n"][0])):
         instance = instance_of(parent, switch)
-        for leaf in netlist.flatten(subcircuits, instance.model, f"{top}.{switch}", instance.nodes):
+        for leaf in netlist.flatten(subcircuits, instance.model, path(switch), instance.nodes):
             if leaf.kind == "mos" and top_plate in (leaf.nodes[0], leaf.nodes[2]):
                 parameter = "capbd" if leaf.nodes[0] == top_plate else "capbs"
                 others.append((top_plate, leaf.nodes[3], netlist.shown(devices, leaf, parameter)))
-        others.append((top_plate, "0", COMPARATOR_INPUT_F))
+        others.append((top_plate, "0", comparator_input))
 
-    return Network(mims + others, trim_nodes, capacitor_groups(mims, trim_nodes), parasitics(others, trim_nodes))
+    return Network(mims + others, trim_nodes, capacitor_groups(mims, trim_nodes), parasitics(others, trim_nodes),
+                   tuple(range(len(mims))))
 
 
 def capacitor_groups(mims, trim_nodes):

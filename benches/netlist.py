@@ -45,11 +45,15 @@ def logical_lines(text):
 
 
 def read_subcircuits(text):
-    """Every .subckt block of a netlist, by lower-case name."""
-    subcircuits, current = {}, None
+    """Every .subckt block of a netlist, by lower-case name; the deck's own top level is ""."""
+    subcircuits, current, control = {"": Subcircuit("", [])}, None, False
     for line in logical_lines(text):
         tokens = line.lower().split()
-        if tokens[0] == ".subckt":
+        if tokens[0] in (".control", ".endc"):
+            control = tokens[0] == ".control"
+        elif control:
+            continue
+        elif tokens[0] == ".subckt":
             if current is not None:
                 raise ValueError(f".subckt {tokens[1]} opens inside {current.name}")
             current = Subcircuit(tokens[1], [token for token in tokens[2:] if "=" not in token])
@@ -58,8 +62,8 @@ def read_subcircuits(text):
                 raise ValueError(".ends with no .subckt open")
             subcircuits[current.name] = current
             current = None
-        elif current is not None and not tokens[0].startswith("."):
-            current.instances.append(parse_instance(tokens))
+        elif not tokens[0].startswith("."):
+            (current or subcircuits[""]).instances.append(parse_instance(tokens))
     if current is not None:
         raise ValueError(f".subckt {current.name} is never closed")
     return subcircuits
@@ -86,11 +90,11 @@ def flatten(subcircuits, cell, path, ports=None):
     leaves = []
 
     def net(node):
-        return mapping.get(node, node if node in ("0", "gnd") else f"{path}.{node}")
+        return mapping.get(node, node if node in ("0", "gnd") or not path else f"{path}.{node}")
 
     for instance in definition.instances:
         nodes = [net(node) for node in instance.nodes]
-        where = f"{path}.{instance.name}"
+        where = f"{path}.{instance.name}" if path else instance.name
         if instance.name.startswith("x") and instance.model in subcircuits:
             leaves += flatten(subcircuits, instance.model, where, nodes)
         elif instance.name.startswith("x") and "cap_mim" in instance.model:

@@ -43,8 +43,14 @@ XVP1 VM OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XVP2 VB OUTN VM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVN1 VB OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XVN2 VB OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XVOP VALID VB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVON VALID VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two slow inverters hold VALID back, so that OUTP is settled at the controller's registers
+* before VALID clocks them
+XVDP1 VD1 VB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVDN1 VD1 VB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVDP2 VD2 VD1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVDN2 VD2 VD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XVOP VALID VD2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVON VALID VD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads
 CWRSTB RSTB VSS 2f
@@ -57,5 +63,7 @@ CWLP LP VSS 1f
 CWLN LN VSS 1f
 CWOUTP OUTP VSS 1f
 CWOUTN OUTN VSS 1f
+CWVD1 VD1 VSS 0.5f
+CWVD2 VD2 VSS 0.5f
 CWVALID VALID VSS 1f
 .ends

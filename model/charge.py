@@ -2,23 +2,24 @@
 import numpy as np
 
 
-def node_steps(capacitors, floating, driven):
-    """Voltage step of each floating node when the driven nodes step.
+def step_matrix(capacitors, floating, sources):
+    """Step of each floating node for a unit step of each source node, one column a source.
 
     capacitors: (node_a, node_b, farads) triples; floating: nodes that hold their charge;
-    driven: {node: step in volts}. Every other node holds still.
+    sources: the nodes that may step. Every other node holds still.
     """
-    floating = list(floating)
+    floating, sources = list(floating), list(sources)
     index = {node: position for position, node in enumerate(floating)}
-    if len(index) != len(floating):
-        raise ValueError("a floating node is listed twice")
-    overlap = set(index) & set(driven)
+    column = {node: position for position, node in enumerate(sources)}
+    if len(index) != len(floating) or len(column) != len(sources):
+        raise ValueError("a node is listed twice")
+    overlap = set(index) & set(column)
     if overlap:
         raise ValueError(f"nodes both floating and driven: {sorted(overlap)}")
 
     # charge on node k: sum over its capacitors of c * (dv_k - dv_other) = 0
     matrix = np.zeros((len(floating), len(floating)))
-    forcing = np.zeros(len(floating))
+    forcing = np.zeros((len(floating), len(sources)))
     for node_a, node_b, value in capacitors:
         if not np.isfinite(value) or value < 0:
             raise ValueError(f"capacitor {node_a}-{node_b} has value {value}")
@@ -29,10 +30,17 @@ def node_steps(capacitors, floating, driven):
             matrix[row, row] += value
             if there in index:
                 matrix[row, index[there]] -= value
-            else:
-                forcing[row] += value * driven.get(there, 0.0)
+            elif there in column:
+                forcing[row, column[there]] += value
 
     empty = [node for node, row in index.items() if matrix[row, row] <= 0]
     if empty:
         raise ValueError(f"floating nodes with no capacitance: {empty}")
-    return dict(zip(floating, np.linalg.solve(matrix, forcing)))
+    return np.linalg.solve(matrix, forcing)
+
+
+def node_steps(capacitors, floating, driven):
+    """Voltage step of each floating node when the driven nodes step ({node: volts})."""
+    floating, sources = list(floating), list(driven)
+    steps = step_matrix(capacitors, floating, sources) @ np.array([driven[node] for node in sources], dtype=float)
+    return dict(zip(floating, steps))

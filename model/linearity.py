@@ -50,3 +50,12 @@ def average_power(time, currents, voltages, start, stop):
     for current, voltage in zip(currents, voltages):
         total += np.interp(grid, time, current) * np.interp(grid, time, voltage)
     return float(np.trapezoid(total, grid) / (stop - start))
+
+
+def code_linearity(widths):
+    """DNL of each inner code and the end-point INL at each transition, from widths in LSB."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.ndim != 1 or widths.size < 2 or not np.all(np.isfinite(widths)) or np.any(widths < 0):
+        raise ValueError("need the widths of two or more codes")
+    dnl = widths / np.mean(widths) - 1
+    return np.concatenate([[0.0], np.cumsum(dnl)]), dnl

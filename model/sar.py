@@ -13,40 +13,67 @@ def ideal_weights(error_lsb=0.0):
     return np.array(main + [float(units) for units in SUB_UNITS.values()])
 
 
-def convert(x, weights_p, weights_n, offset=0.0):
+def convert(x, weights_p, weights_n, offset=0.0, decide=None, common=0.0, tops=False):
     """Codes for differential inputs x (same unit as the weights).
 
     Decision i compares TOPP - TOPN + offset; a 1 switches plate 9 - i down on P,
-    a 0 on N, so both plates only ever fall.
+    a 0 on N, so both plates only ever fall. The plates start at common +- x/2, and
+    decide(top_p, top_n, decision) may stand for the comparison (an offset that follows
+    the common mode, noise). With tops, the final plate levels come back too.
     """
     x = np.asarray(x, dtype=float)
     weights_p = np.asarray(weights_p, dtype=float)
     weights_n = np.asarray(weights_n, dtype=float)
     if weights_p.shape != (9,) or weights_n.shape != (9,):
         raise ValueError("nine plate weights a side, plate 8 first")
-    difference = x + offset
+    top_p, top_n = common + x / 2, common - x / 2
     code = np.zeros(x.shape, dtype=int)
     for decision in range(BITS):
-        bit = difference > 0
+        if decide is None:
+            bit = top_p - top_n + offset > 0
+        else:
+            bit = np.asarray(decide(top_p, top_n, decision), dtype=bool)
         code = (code << 1) | bit
         if decision < BITS - 1:
-            difference = np.where(bit, difference - weights_p[decision], difference + weights_n[decision])
+            top_p = np.where(bit, top_p - weights_p[decision], top_p)
+            top_n = np.where(bit, top_n, top_n - weights_n[decision])
+    return (code, top_p, top_n) if tops else code
+
+
+def classical(x, weights):
+    """Codes of a single-ended classical search: each bit is tried and kept if the input reaches
+    the level of the trial, weights most significant first."""
+    x = np.asarray(x, dtype=float)
+    level = np.zeros(x.shape)
+    code = np.zeros(x.shape, dtype=int)
+    for weight in np.asarray(weights, dtype=float):
+        keep = x >= level + weight
+        level = np.where(keep, level + weight, level)
+        code = (code << 1) | keep
     return code
 
 
-def code_widths(weights_p, weights_n, offset=0.0, steps_per_lsb=256):
-    """Width of every inner code (1..1022) in the converter's own LSB, and that LSB."""
-    span = (np.sum(weights_p) + np.sum(weights_n)) / 2
-    nominal = span / 511
-    x = np.arange(-span - 8 * nominal, span + 8 * nominal, nominal / steps_per_lsb)
-    codes = convert(x, weights_p, weights_n, offset)
+def transition_levels(convert_codes, low, high, last=1023, steps=256):
+    """Input at which each code 1..last begins, from a fine sweep over [low, high]."""
+    nominal = (high - low) / last
+    x = np.arange(low - 8 * nominal, high + 8 * nominal, nominal / steps)
+    codes = convert_codes(x)
     if np.any(np.diff(codes) < 0):
         first = np.argmax(np.diff(codes) < 0)
         raise ValueError(f"non-monotonic transfer near x = {x[first]:.4g}")
-    if codes[0] != 0 or codes[-1] != 1023:
+    if codes[0] != 0 or codes[-1] != last:
         raise ValueError("the sweep does not reach both ends of the code range")
-    edges = np.searchsorted(codes, np.arange(1, 1024))
-    levels = x[edges]
+    return x[np.searchsorted(codes, np.arange(1, last + 1))]
+
+
+def code_widths(weights_p, weights_n, offset=0.0, steps_per_lsb=256, decide=None, common=0.0, reach=0.0):
+    """Width of every inner code (1..1022) in the converter's own LSB, and that LSB.
+
+    reach widens the sweep beyond the full scale at both ends, for an offset that decide adds.
+    """
+    span = (np.sum(weights_p) + np.sum(weights_n)) / 2 + abs(offset) + reach
+    levels = transition_levels(
+        lambda x: convert(x, weights_p, weights_n, offset, decide, common), -span, span, steps=steps_per_lsb)
     widths = np.diff(levels)
     lsb = (levels[-1] - levels[0]) / 1022
     return widths / lsb, lsb

@@ -1,12 +1,16 @@
 #include <algorithm>
+#include <cerrno>
 #include <cinttypes>
 #include <cmath>
 #include <cstdarg>
 #include <cstdint>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <memory>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -121,69 +125,108 @@ int filled_code(int code, int decided) {
     return kept | (1 << (9 - decided));
 }
 
+// a calibration as the Python model of the rule gives it, from the file that the Makefile writes
 struct CalibrationPlan {
+    int64_t carry_base = 0, carry_slope = 0, offset = 0;
     std::vector<int> trims;
     std::vector<std::vector<int64_t>> differences;
     int offset_code = 0;
     int first_a = 0, first_b = 0, second_a = -1, second_b = -1;
     int trim = 0;
+    bool used = false;
 };
 
-bool off_the_ends(int a, int b) { return a > 0 && a < 7 && b > 0 && b < 7; }
+std::vector<CalibrationPlan> expected_plans;
 
-CalibrationPlan reference_calibration(const Array &array, int64_t offset) {
-    CalibrationPlan plan;
+bool whole_number(const std::string &token, int64_t &value) {
+    char *end = nullptr;
+    errno = 0;
+    value = std::strtoll(token.c_str(), &end, 10);
+    return !token.empty() && *end == '\0' && errno == 0;
+}
 
-    // offset: sign and five sub bits
-    std::vector<int64_t> seen;
-    int64_t difference = offset;
-    int code = 0;
-    for (int decision = 0; decision < 6; ++decision) {
-        seen.push_back(difference);
-        int bit = difference >= 0;
-        code = 2 * code + bit;
-        if (decision < 5) {
-            int64_t weight = (16 >> decision) * kLsb;
-            difference += bit ? -weight : weight;
-        }
+// every line is a keyword and whole numbers; anything else makes the file unreadable
+bool read_expected(const char *path) {
+    std::ifstream file(path);
+    if (!file) {
+        std::printf("FAIL expected calibrations: cannot read %s\n", path);
+        return false;
     }
-    plan.trims.push_back(4);
-    plan.differences.push_back(seen);
-    plan.offset_code = std::clamp(code - 32, -7, 7);
+    std::vector<std::pair<std::string, std::vector<std::string>>> lines;
+    std::string text;
+    while (std::getline(file, text)) {
+        std::istringstream words(text);
+        std::string keyword, word;
+        std::vector<std::string> values;
+        words >> keyword;
+        while (words >> word) values.push_back(word);
+        lines.emplace_back(keyword, values);
+    }
 
-    auto search = [&](int r, bool mirror) {
-        int prefix = 0;
-        for (int bit = 4; bit != 0; bit >>= 1) {
-            int n = prefix | bit;
-            int64_t main = 32 * kLsb + array.carry(n);
-            int64_t seen_by_comparator = mirror ? main - (1 + r) * kLsb - 31 * kLsb + offset
-                                                : -main + (1 - r) * kLsb + 31 * kLsb + offset;
-            plan.trims.push_back(n);
-            plan.differences.push_back({seen_by_comparator, seen_by_comparator, seen_by_comparator});
-            bool high = seen_by_comparator >= 0;
-            if (mirror ? !high : high) prefix = n;
+    size_t at = 0;
+    std::vector<int64_t> numbers;
+    auto next = [&](const char *keyword, int count) {
+        numbers.clear();
+        if (at >= lines.size() || lines[at].first != keyword) return false;
+        for (const std::string &word : lines[at].second) {
+            int64_t value;
+            if (!whole_number(word, value)) return false;
+            numbers.push_back(value);
         }
-        return prefix;
+        // a negative count is a least count
+        int found = static_cast<int>(numbers.size());
+        if (count < 0 ? found < -count : found != count) return false;
+        ++at;
+        return true;
+    };
+    auto garbled = [&](const char *expected) {
+        std::printf("FAIL expected calibrations: %s line %zu: expected %s\n", path, at + 1, expected);
+        return false;
     };
 
-    plan.first_a = search(plan.offset_code, false);
-    plan.first_b = search(plan.offset_code, true);
-    int a = plan.first_a, b = plan.first_b;
-    if (!off_the_ends(a, b) || a - b >= 4) {
-        int r = std::min(plan.offset_code + 1, 7);
-        plan.second_a = search(r, false);
-        plan.second_b = search(r, true);
-        bool first_ok = off_the_ends(a, b);
-        bool second_ok = off_the_ends(plan.second_a, plan.second_b);
-        bool take_second = first_ok != second_ok ? second_ok
-                                                 : std::abs(plan.second_a - plan.second_b) < std::abs(a - b);
-        if (take_second) {
-            a = plan.second_a;
-            b = plan.second_b;
+    if (!next("units_per_lsb", 1) || numbers[0] != kLsb) return garbled("units_per_lsb 1600");
+    while (at < lines.size()) {
+        CalibrationPlan plan;
+        if (!next("case", 3)) return garbled("case BASE SLOPE OFFSET");
+        plan.carry_base = numbers[0];
+        plan.carry_slope = numbers[1];
+        plan.offset = numbers[2];
+        if (!next("offset_code", 1)) return garbled("offset_code R");
+        plan.offset_code = static_cast<int>(numbers[0]);
+        if (!next("first_pair", 2)) return garbled("first_pair A B");
+        plan.first_a = static_cast<int>(numbers[0]);
+        plan.first_b = static_cast<int>(numbers[1]);
+        if (at < lines.size() && lines[at].first == "second_pair" && lines[at].second == std::vector<std::string>{"none"}) {
+            ++at;
+        } else if (next("second_pair", 2)) {
+            plan.second_a = static_cast<int>(numbers[0]);
+            plan.second_b = static_cast<int>(numbers[1]);
+        } else {
+            return garbled("second_pair A B or second_pair none");
         }
+        if (!next("trim", 1)) return garbled("trim N");
+        plan.trim = static_cast<int>(numbers[0]);
+        if (!next("measurements", 1) || numbers[0] < 1) return garbled("measurements COUNT");
+        for (int64_t period = numbers[0]; period > 0; --period) {
+            if (!next("period", -2)) return garbled("period TRIM DIFFERENCE...");
+            plan.trims.push_back(static_cast<int>(numbers[0]));
+            plan.differences.emplace_back(numbers.begin() + 1, numbers.end());
+        }
+        expected_plans.push_back(plan);
     }
-    plan.trim = (a + b + 1) / 2;
-    return plan;
+    if (expected_plans.empty()) return garbled("a case");
+    return true;
+}
+
+const CalibrationPlan *expected_calibration(const Array &array, int64_t offset) {
+    for (CalibrationPlan &plan : expected_plans)
+        if (plan.carry_base == array.carry_base && plan.carry_slope == array.carry_slope && plan.offset == offset) {
+            plan.used = true;
+            return &plan;
+        }
+    tally.check(false, "expected calibration", "none for carry %.4f + %.4f n LSB, o %+.4f LSB",
+                double(array.carry_base) / kLsb, double(array.carry_slope) / kLsb, double(offset) / kLsb);
+    return nullptr;
 }
 
 enum class Pin { clk, rst_n, valid, outp, dly_out };
@@ -483,7 +526,9 @@ double worst_abs_error = 0;
 // a whole calibration from a release, against the reference
 void check_calibration(const Bench &bench, int64_t release, int64_t offset, const std::string &label,
                        bool in_figure = false) {
-    CalibrationPlan plan = reference_calibration(bench.array, offset);
+    const CalibrationPlan *expected_plan = expected_calibration(bench.array, offset);
+    if (!expected_plan) return;
+    const CalibrationPlan &plan = *expected_plan;
     auto measured = calibration_periods(bench, release);
     size_t expected = plan.differences.size();
     tally.check(measured.size() == expected, "measurement periods", "%s: %zu periods, expected %zu", label.c_str(),
@@ -771,7 +816,9 @@ void named_calibration(const std::string &name, double ideal, double offset, boo
     int64_t release = power_up(bench, false, 0);
     bench.run_until_cal_done(release + 17 * kPeriod);
     check_calibration(bench, release, bench.offset, name, in_figure);
-    CalibrationPlan plan = reference_calibration(bench.array, bench.offset);
+    const CalibrationPlan *expected_plan = expected_calibration(bench.array, bench.offset);
+    if (!expected_plan) return;
+    const CalibrationPlan &plan = *expected_plan;
     std::printf("%s: n* %.1f, o %+.2f LSB, r %d, pairs %d/%d %d/%d, trim %d (reference %d), E %+.3f LSB, cal_done "
                 "after %.2f periods\n",
                 name.c_str(), ideal, offset, plan.offset_code, plan.first_a, plan.first_b, plan.second_a,
@@ -868,6 +915,11 @@ void test_override() {
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
+    if (argc != 2) {
+        std::printf("FAIL expected calibrations: usage sar_ctrl_tb EXPECTED_FILE\n");
+        return 1;
+    }
+    if (!read_expected(argv[1])) return 1;
     test_codes();
     test_over_range();
     test_cut_short();
@@ -878,6 +930,10 @@ int main(int argc, char **argv) {
     test_named_cases();
     test_forced_choices();
     test_override();
+    tally.begin("expected calibrations");
+    for (const CalibrationPlan &plan : expected_plans)
+        tally.check(plan.used, "every case checked", "carry %.4f + %.4f n LSB, o %+.4f LSB not run",
+                    double(plan.carry_base) / kLsb, double(plan.carry_slope) / kLsb, double(plan.offset) / kLsb);
     std::printf("cal_worst_abs_e_lsb = %.4f\n", worst_abs_error);
     tally.summary();
     return 0;

@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+"""Model bench: this corner's block simulations, then the converter model on a near-Nyquist sine."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import carry, flips, netlist  # noqa: E402
+from model import converter, linearity, spectrum  # noqa: E402
+
+RATE = 500e3
+SAMPLES = 4096
+DBFS = -0.5
+DRAWS = 100
+CALIBRATIONS = 100
+SEED = 1
+# the carry deck's stand-in for the comparator on each top plate
+COMPARATOR_LOAD = 8e-15
+# the comparator deck's trip-point search spans +-250 mV
+TRIP_RANGE = 0.25
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def simulate(folder, name, text):
+    """Run one deck in the run folder; its log, or an error when ngspice fails."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
+    carry.check_log(log)
+    return log
+
+
+def block_deck(name):
+    """One of the project's block decks with this corner's models and cells after its title."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    return "\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", *lines[1:]]) + "\n"
+
+
+def printed(log, name):
+    found = re.findall(rf"^{name}\s*=\s*{NUMBER}\s*$", log, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"expected one line '{name} = number' in the block run, found {len(found)}")
+    return float(found[0])
+
+
+def comparator_block(log, lsb):
+    """Offset against the common mode (volts, added to TOPP - TOPN) and rms input noise (volts)."""
+    trips = {float(cm): float(trip) for cm, trip in re.findall(rf"^trip at cm {NUMBER}: {NUMBER}\s*$", log, re.M)}
+    noises = {float(cm): float(rms) for cm, rms in
+              re.findall(rf"^debug noise cm {NUMBER} integration \S+ hold \S+ rms {NUMBER}\s*$", log, re.M)}
+    if len(trips) < 3 or len(noises) < 3:
+        raise RuntimeError(f"comparator run: {len(trips)} trip points and {len(noises)} noise points")
+    if max(abs(trip) for trip in trips.values()) > 0.99 * TRIP_RANGE:
+        raise RuntimeError("a comparator trip point lies at the end of the search range")
+    common = np.array(sorted(trips))
+    noise_common = np.array(sorted(noises))
+    # the trip is the TOPP - TOPN at which OUTP turns, so the offset that adds to it is its negative
+    offset = -np.array([trips[cm] for cm in common])
+    noise = np.interp(common, noise_common, [noises[cm] * lsb for cm in noise_common])
+    return converter.Comparator(common, offset, noise)
+
+
+def cell_list(netlist_text):
+    names = re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)
+    extracted = "extracted by Magic" in netlist_text
+    return ", ".join(f"{name} ({'extracted' if name == 'cdac' and extracted else 'schematic'})" for name in names)
+
+
+def sine_sndr(model, trim, rng):
+    cycles = spectrum.coherent_cycles(SAMPLES)
+    amplitude = model.full_scale(trim) * 10 ** (DBFS / 20)
+    signal, times = spectrum.sine(amplitude, cycles, SAMPLES, RATE)
+    codes = model.convert(model.track_input(signal, times, trim), trim, rng)
+    return spectrum.sndr_db(codes, cycles), codes
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    lsb = 2 * vref / 1024
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    print(f"cells: {cell_list(cells)}")
+    print("every figure below comes from the model, with parameters from this corner's block runs")
+
+    # blocks at this corner
+    comparator_log = simulate(folder, "comparator", block_deck("comparator"))
+    comparator = comparator_block(comparator_log, lsb)
+    switch_log = simulate(folder, "switch", block_deck("bootstrap_switch"))
+    settle = printed(switch_log, "settle_time_ns") * 1e-9 / np.log(1.2 / (0.1 * lsb))
+    droop_log = simulate(folder, "droop", block_deck("droop"))
+    droop = printed(droop_log, "droop_lsb") * lsb
+
+    path = carry.deck(folder, vdd, vref, vcm, extra=("show c : capacitance > caps.txt",
+                                                     "show m : capbd capbs > devices.txt"))
+    simulate(folder, "carry", path.read_text())
+    time, columns = carry.read_wave(folder / "weights.dat")
+    weights_p, weights_n, _ = carry.weights(time, columns, vref)
+    measured = np.stack([weights_p, weights_n], axis=1) / vref
+
+    deck_lines = path.read_text().splitlines()[1:]
+    network = flips.converter_network(
+        netlist.read_subcircuits("\n".join(deck_lines) + "\n" + cells),
+        netlist.read_show((folder / "caps.txt").read_text()), netlist.read_show((folder / "devices.txt").read_text()),
+        top="", cell="", comparator_input=COMPARATOR_LOAD)
+    plates = {side: [converter.plate(side, bit) for bit in converter.PLATE_BITS] for side in converter.SIDES}
+    branches = converter.Branches(network.capacitors, plates, network.trim_nodes, network.units)
+    nominal = converter.weight_table(branches)
+    print(f"weights_check_lsb = {np.max(np.abs(nominal - measured)) * vref / lsb:.4f}")
+
+    sampled = [converter.BOLTZMANN * (temperature + 273.15) / branches.sampled_capacitance(side)
+               for side in converter.SIDES]
+    model = converter.Converter(measured, vref, vcm, comparator, sampled_noise=float(np.sqrt(np.mean(sampled))),
+                                droop=droop, settle=settle)
+    print(f"comparator_noise_lsb = {np.max(comparator.noise) / lsb:.4f}")
+    print(f"comparator_offset_lsb = {comparator.offset_at(vcm) / lsb:.4f}")
+    print(f"sampled_noise_lsb = {model.sampled_noise * np.sqrt(2) / lsb:.4f}")
+    print(f"settle_tau_ns = {settle * 1e9:.3f}")
+
+    # calibration under noise, and the trim it picks against the ideal code
+    rng = np.random.default_rng(SEED)
+    ideal, means = converter.ideal_code(model)
+    picks = [model.calibrate(rng).trim for _ in range(CALIBRATIONS)]
+    errors = np.abs(np.array(picks) - ideal)
+    trim = picks[0]
+    print(f"ideal_code = {ideal:.3f}")
+    print(f"trim_code = {trim}")
+    print(f"trim_codes_picked = {' '.join(str(code) for code in sorted(set(picks)))}".replace(" = ", ": ", 1))
+    print(f"trim_error_max_codes = {np.max(errors):.3f}")
+    print(f"trim_error_mean_codes = {np.mean(errors):.3f}")
+    print(f"carry_step_at_trim_lsb = {means[trim]:.4f}")
+
+    sndr, codes = sine_sndr(model, trim, rng)
+    np.savetxt(folder / "sine_codes.txt", codes, fmt="%d", header=f"cycles {spectrum.coherent_cycles(SAMPLES)}")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"enob = {spectrum.enob(sndr):.3f}")
+    print(f"sndr_untrimmed_db = {sine_sndr(model, 0, rng)[0]:.2f}")
+    widths = {}
+    for label, code in (("", trim), ("_untrimmed", 0)):
+        widths[label or "_trimmed"] = model.widths(code)[0]
+        inl, dnl = linearity.code_linearity(widths[label or "_trimmed"])
+        print(f"inl{label}_full_max_lsb = {linearity.worst(inl):.4f}")
+        print(f"dnl{label}_full_max_lsb = {linearity.worst(dnl):.4f}")
+
+    np.savetxt(folder / "code_widths.txt", np.column_stack([np.arange(1, 1023), widths["_untrimmed"], widths["_trimmed"]]),
+               fmt=["%d", "%.6f", "%.6f"], header=f"code, width untrimmed, width at trim code {trim} (LSB)")
+
+    # unit-capacitor mismatch, each draw calibrated under noise
+    draws, draw_errors = [], []
+    for draw in range(DRAWS):
+        drawn = converter.weight_table(branches.drawn(np.random.default_rng(1000 + draw)))
+        sample = converter.Converter(measured + drawn - nominal, vref, vcm, comparator, model.sampled_noise,
+                                     droop, settle)
+        picked = sample.calibrate(rng).trim
+        draw_errors.append(abs(picked - converter.ideal_code(sample)[0]))
+        draws.append(sine_sndr(sample, picked, rng)[0])
+    print(f"sndr_mismatch_min_db = {np.min(draws):.2f}")
+    print(f"sndr_mismatch_median_db = {np.median(draws):.2f}")
+    print(f"trim_error_mismatch_max_codes = {np.max(draw_errors):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,26 @@
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sar_ctrl
+export DESIGN_NICKNAME = sar_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(ROOT)/rtl/sar_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(ROOT)/flow/sar_ctrl.sdc
+
+# the flow drops SDC_FILE before the tree is built, so the hook reads it under this name
+export CONTROLLER_SDC = $(ROOT)/flow/sar_ctrl.sdc
+
+# repaired at both ends of the library rather than at typical alone
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(ROOT)/flow/post_cts.tcl
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6

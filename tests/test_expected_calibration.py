@@ -1,0 +1,66 @@
+import subprocess
+import sys
+from fractions import Fraction
+
+import pytest
+
+from rtl.tb import expected_calibration as expected
+
+
+def test_units_are_sixteen_hundredths_of_an_lsb():
+    assert expected.units("0.05") == 80
+    assert expected.units("-1.3") == -2080
+    assert expected.carry_line("2.5") == (-1000, 400)
+
+
+def test_a_value_off_the_unit_grid_fails():
+    with pytest.raises(ValueError):
+        expected.units(Fraction(1, 3200))
+
+
+# n* 3, o 0.2 LSB: r 0, A sees -(n - 3)/4 + 0.2 and B sees (n - 3)/4 + 0.2
+def test_one_pair_by_hand():
+    assert expected.case_text(-1200, 400, 320) == (
+        "case -1200 400 320\n"
+        "offset_code 0\n"
+        "first_pair 3 2\n"
+        "second_pair none\n"
+        "trim 3\n"
+        "measurements 7\n"
+        "period 4 320 -25280 -12480 -6080 -2880 -1280\n"
+        "period 4 -80 -80 -80\n"
+        "period 2 720 720 720\n"
+        "period 3 320 320 320\n"
+        "period 4 720 720 720\n"
+        "period 2 -80 -80 -80\n"
+        "period 3 320 320 320\n")
+
+
+# n* 1.5, o -1.45 LSB: B never keeps a bit, so the pair runs again with r -1
+def test_second_pair_by_hand():
+    lines = expected.case_text(-600, 400, -2320).splitlines()
+    assert lines[1:6] == ["offset_code -2", "first_pair 3 0", "second_pair 0 3", "trim 2", "measurements 13"]
+    assert lines[6 + 7] == "period 4 -1720 -1720 -1720"
+    assert lines[6 + 10] == "period 4 280 280 280"
+
+
+def test_file_holds_every_case_once(tmp_path):
+    path = tmp_path / "expected.txt"
+    expected.write(path)
+    lines = path.read_text().splitlines()
+    keys = {(*expected.carry_line(ideal), expected.units(offset)) for ideal, offset in expected.CASES}
+    assert lines[0] == "units_per_lsb 1600"
+    assert len([line for line in lines if line.startswith("case ")]) == len(keys) > 500
+
+
+def test_a_broken_case_leaves_no_file(tmp_path, monkeypatch):
+    path = tmp_path / "expected.txt"
+    monkeypatch.setattr(expected, "CASES", [("3.0", "0.2"), ("3.0", "0.00001")])
+    with pytest.raises(ValueError):
+        expected.write(path)
+    assert not path.exists()
+
+
+def test_no_output_named_fails():
+    run = subprocess.run([sys.executable, expected.__file__], capture_output=True, text=True)
+    assert run.returncode != 0
