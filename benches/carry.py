@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model import calibration, sar  # noqa: E402
+from model import calibration, converter, sar  # noqa: E402
 
 PERIOD = 2e-6
 TRACK = 500e-9
@@ -147,11 +147,7 @@ def main():
         steps[code] = sar.carry_steps(widths)
     mean_steps = np.array([np.mean(steps[code]) for code in CODES])
 
-    scale = {code: 1 / lsb[code] for code in CODES}
-    array = calibration.Array([weights_p[code][3] * scale[code] for code in CODES],
-                              [weights_p[code][4:] * scale[code] for code in CODES],
-                              [weights_n[code][3] * scale[code] for code in CODES],
-                              [weights_n[code][4:] * scale[code] for code in CODES])
+    array = converter.array_in_lsb(np.stack([weights_p, weights_n], axis=1), steps_per_lsb=256)
     chosen, worst_min, worst_max = [], np.inf, -np.inf
     for offset in OFFSETS_LSB:
         code = calibration.calibrate_array(array, float(offset)).trim

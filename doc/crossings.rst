@@ -43,10 +43,10 @@ only (``switch_power`` and ``cmp_energy`` at tt, ``switch_off_current`` at ff_ho
 ``cmp_noise_hot`` at 125 C) are judged at every crossing here. The figures for the switch,
 delay cell, comparator and droop benches come from one run of ``sweeps/crossings.sh`` without
 mismatch, with the sampling switch and delay cell of this change; it exited 1 on the misses
-listed below. The carry and adc figures come from a later run of the same commands
-(``sweeps/crossings.sh carry``, and the five adc commands started side by side), on the
-extracted array, with the fixed mismatch seeds as well as without; those runs met every row
-that they judge.
+listed below. The comparator, carry and model figures come from a later run,
+``sweeps/crossings.sh comparator carry model``, after the plate driver and the comparator's
+VALID were changed, and the adc figures from ``sweeps/crossings.sh adc`` after that; the carry
+and adc runs are on the extracted array, with the fixed mismatch seeds as well as without.
 
 Sampling switch
 ---------------
@@ -158,53 +158,60 @@ the resistor ramp, fast, -40 C, 1.98 V gave 17.4 ns.
 Comparator
 ----------
 
-Bench ``comparator``.
+Bench ``comparator``, rerun after VALID was held back behind the outputs (``valid_lead_ns``).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - decide_ns
+     - valid_lead_ns
      - noise_lsb
      - energy_pj
      - residue_lsb
      - cin_ff
    * - ss_cold, vdd=1.98
-     - 2.40
+     - 4.00
+     - 1.72
      - 0.115
-     - 0.476
-     - 0.00002
+     - 0.557
+     - 0.00001
      - 7.19
    * - ff_hot, vdd=1.62
-     - 2.49
+     - 4.85
+     - 2.47
      - 0.210
-     - 0.381
-     - 0.00007
+     - 0.445
+     - 0.00008
      - 7.82
    * - ff_hot, temp=-40
-     - 1.73
+     - 3.05
+     - 1.40
      - 0.134
-     - 0.490
-     - 0.00008
+     - 0.573
+     - 0.00001
      - 7.86
    * - ss_cold_passives_low
-     - 11.08
+     - 14.10
+     - 3.22
      - 0.103
-     - 0.280
-     - 0.00010
+     - 0.330
+     - 0.00024
      - 7.64
    * - ff_hot_passives_high
-     - 1.52
+     - 3.14
+     - 1.70
      - 0.221
-     - 0.647
-     - 0.00002
+     - 0.756
+     - 0.00003
      - 7.48
 
 Two crossings miss rows, both at 125 C with fast transistors. ``cmp_noise_hot`` reads 0.210 LSB
 at 1.62 V and 0.221 LSB with high passives, against 0.19; it is the miss already pending at
-ff_hot (0.221 LSB). ``cmp_energy`` reads 0.647 pJ with high passives against 0.6 pJ, a row
-that the project judges at tt only; ff_hot itself reads 0.646 pJ. The decision at slow,
--40 C, 1.62 V with low passives takes 11.1 ns of its 15 ns, as at ss_cold.
+ff_hot (0.221 LSB). ``cmp_energy`` reads 0.756 pJ with high passives against 0.6 pJ, a row
+that the project judges at tt only; ff_hot itself reads 0.754 pJ. The decision at slow,
+-40 C, 1.62 V with low passives takes 14.1 ns of its 15 ns, as at ss_cold, and VALID trails
+the outputs by 1.40 ns or more everywhere.
 
 Droop
 -----
@@ -230,9 +237,10 @@ Bench ``droop`` (locked row ``droop``, max 0.25 LSB).
 Bridge array
 ------------
 
-Bench ``carry`` on the extracted array, two seeded samples at each crossing; each cell gives the
-range over the two samples. The capacitor corner moves the MIM against the wiring that the
-extraction fixes, so the ideal code follows ``cap`` and not the transistors.
+Bench ``carry`` on the extracted array, two seeded samples at each crossing, rerun with the
+plate driver of 4.5 um; each cell gives the range over the two samples. The capacitor corner
+moves the MIM against the wiring that the extraction fixes, so the ideal code follows ``cap``
+and not the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -245,42 +253,96 @@ extraction fixes, so the ideal code follows ``cap`` and not the transistors.
      - ideal_code
      - codes picked
    * - ss_cold, vdd=1.98
-     - 0.691-0.871
-     - 1.082-1.137
+     - 0.691-0.874
+     - 1.081-1.139
      - 0.04-0.08 / 1.61-1.65
      - 0.224
      - 3.84-4.00
      - 3-4
    * - ff_hot, vdd=1.62
-     - 0.715-0.805
-     - 1.020-1.078
+     - 0.714-0.804
+     - 1.018-1.085
      - 0.32-0.37 / 1.70-1.75
      - 0.197
-     - 3.07-3.25
+     - 3.06-3.25
      - 2-3
    * - ff_hot, temp=-40
-     - 0.715-0.805
-     - 1.020-1.078
+     - 0.714-0.804
+     - 1.018-1.085
      - 0.32-0.37 / 1.71-1.75
      - 0.197
      - 3.06-3.24
      - 2-3
    * - ss_cold_passives_low
-     - 0.723-0.813
-     - 1.027-1.094
+     - 0.722-0.812
+     - 1.026-1.093
      - 0.33-0.38 / 1.71-1.75
      - 0.196
      - 3.04-3.22
      - 2-3
    * - ff_hot_passives_high
-     - 0.684-0.867
-     - 1.074-1.129
+     - 0.687-0.866
+     - 1.073-1.128
      - 0.04-0.07 / 1.60-1.64
-     - 0.224
+     - 0.224-0.225
      - 3.86-4.02
      - 3-4
 
 Every carry row holds at every crossing.
+
+Model
+-----
+
+Bench ``model`` at each crossing, with that crossing's block runs. The first calibration under
+noise sets the trim code of the sine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - sndr_db
+     - sndr_mismatch_min_db
+     - comparator_noise_lsb
+     - ideal_code
+     - trim_code
+     - trim_error_max_codes
+   * - ss_cold, vdd=1.98
+     - 60.65
+     - 59.73
+     - 0.115
+     - 3.89
+     - 4
+     - 0.89
+   * - ff_hot, vdd=1.62
+     - 59.20
+     - 58.33
+     - 0.210
+     - 3.12
+     - 2
+     - 1.12
+   * - ff_hot, temp=-40
+     - 60.03
+     - 59.45
+     - 0.134
+     - 3.12
+     - 2
+     - 1.12
+   * - ss_cold_passives_low
+     - 60.32
+     - 59.74
+     - 0.103
+     - 3.09
+     - 2
+     - 1.09
+   * - ff_hot_passives_high
+     - 59.34
+     - 58.02
+     - 0.221
+     - 3.91
+     - 4
+     - 1.09
+
+``sndr`` (56 dB) and ``sndr_stretch`` (59 dB) hold at every crossing.
 
 Converter
 ---------

@@ -186,6 +186,17 @@ budget is a tt figure, and the converter's power at tt is about 4 uW against its
 comparator was not changed. The stretch row ``cmp_energy_corners`` prints the figure at every
 corner.
 
+VALID was the OR of the buffered outputs, so a rising OUTP led it by one gate, about 0.1 ns. The
+controller's flow then found its outp path 0.43 ns late for the valid clock at the slow Liberty
+corner (a 1 decision stored as 0), which the mixed simulation cannot show because its bridges
+delay both alike. Two inverters of 0.42/1.5 um now hold VALID back: OUTP leads by 1.40 ns at
+fast, -40 C, 1.98 V, 2.2 ns at tt and 3.2 ns at ss_cold. The slowest decision (ss_cold, CM 0.8 V)
+went from 12.6 to 14.1 ns and the energy at tt from 0.405 to 0.473 pJ. A first try at 0.42/1 um
+gave only 0.76 ns of lead at fast, -40 C.
+
+The offset search spanned +-30 mV, and a larger offset read as 30 mV with no warning. It now spans
++-250 mV in 14 steps (31 uV), and the model bench refuses a trip point at the end of the range.
+
 Delay cell
 ----------
 
@@ -227,3 +238,36 @@ and DONE outputs are also gated by the period state, which RST_N resets directly
 
 ngspice node names are not case-sensitive, so a digital node d9 is the port D9. Digital nodes
 inside the controller's subcircuit end in _logic.
+
+Plate driver
+------------
+
+When the comparator's tail is released, the input pair kicks both top plates up by 4 to 8 mV.
+Each plate absorbs part of the kick through its driver, and the PMOS that holds a plate on VREF
+had twice the resistance of the NMOS to ground. The side with more plates on VREF then took
+twice the kick (7.2 against 3.8 mV at tt), which the comparator read as an offset of about
+1.5 LSB that depended on which plates had switched. At tt the late decisions of a conversion
+were wrong by up to 1.4 LSB, and the model's codes were 2 codes off with the seeds. The PMOS is
+now 4.5 um wide, the NMOS's resistance at ss_hot: the kicks differ by 0.3 mV, no decision in
+seven conversions at tt was wrong by more than 0.04 LSB, and inl_typ went from 0.67 to
+0.46 LSB. The wider PMOS and the comparator's VALID delay raised the converter's power at tt
+from 5.61 to 6.54 uW.
+
+Model and its agreement
+-----------------------
+
+With one comparator offset, from the calibration's decisions, the model's codes were still
+2 codes off at ff_hot with the first seed. The offset of that draw moves with the common mode:
+3.25 LSB at 0.69 V, where the calibration decides, and 4.45 LSB near 0.19 V, where a conversion
+makes its last decisions. The adc post step now also measures the offset from the untrimmed
+pass's decisions below 0.3 V and gives the model both points.
+
+The model's code widths came from a sweep of full scale plus 8 LSB, so an offset of 40 LSB left
+code 0 out of reach and the bench stopped. The sweep now widens by the largest offset.
+
+The first circuit slip planted for the model was the comparator's input pair drawn far too
+small. At 1 um (total) it raised the noise at ff_hot from 0.221 to 0.375 LSB and the model's SNDR
+fell only to 56.7 dB; at 0.42 um, one finger, to 0.444 LSB and 56.03 dB. Neither misses the
+56 dB row, so the planted slip is an input device with its body on its own source, which the
+model reads as an offset of about 100 mV along the common mode (SNDR 35.3 dB at tt).
+

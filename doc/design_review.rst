@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before design work, by reading and hand calculation, a second time
-later by reading only, and a third time after the first landing, by reading the netlists, the
-benches and one conversion's waveforms and by rerunning some benches. Each finding is listed with the case that fails, its severity
+later by reading only, a third time after the first landing, by reading the netlists, the
+benches and one conversion's waveforms and by rerunning some benches, and a fourth time while
+the model's agreement and the controller's flow were built. Each finding is listed with the case that fails, its severity
 (A blocks the specification, B costs a row, C costs margin), the fix and the run that now covers
 it. Figures quoted here come from the runs named in the last column; rows that are not yet
 covered say so.
@@ -62,8 +63,9 @@ First review
      - B
      - Residue at most 0.1 LSB after nine one-way decide-reset cycles; every comparator node is
        reset each cycle
-     - Comparator bench (``residue_lsb``, project row ``cmp_residue``); adc bench at tt
-       (``inl_typ``); ``model_match_typ`` is pending with the model
+     - Comparator bench (``residue_lsb``, project row ``cmp_residue``); adc bench at every corner
+       (``inl_typ``, ``model_match_typ``, ``model_match_corners``); the kickback during a
+       decision is M1
    * - DR7
      - Discharge cascode of the bootstrapped switch sees 2.2 to 2.3 V at ss_cold
      - B
@@ -93,7 +95,7 @@ First review
      - Comparator noise at most 0.19 LSB rms at 125 C
      - Comparator ``.noise`` estimate at ss_hot and ff_hot (project row ``cmp_noise_hot``:
        0.178 LSB at ss_hot, 0.221 LSB at ff_hot, missed and listed as pending); the model bench
-       is not built yet
+       takes that noise at every corner and gives the SNDR (rows ``sndr`` and ``sndr_stretch``)
    * - DR11
      - Offset sigma of 1 LSB would cost 7.5 % of full scale in input capacitance
      - C
@@ -178,9 +180,12 @@ Review of the first landing
      - Calibration resolution is one trim code, so a carry goal of 1 +- 0.25 LSB needs a pick
        within half a code
      - C
-     - None yet. On the extracted array a trim code moves the carry step by 0.20 to 0.22 LSB
-       (not the planned 0.25), so a pick one code off costs at most about 0.2 LSB
-     - Not covered yet: the model's calibration under noise, with the model bench
+     - None. On the extracted array a trim code moves the carry step by 0.20 to 0.22 LSB (not
+       the planned 0.25), so a pick one code off costs at most about 0.2 LSB
+     - Model bench at every corner: 100 seeded calibrations under comparator noise on the
+       array's measured weights (``trim_error_max_codes``) and one calibration on each of 100
+       seeded unit-capacitor draws (``trim_error_mismatch_max_codes``); figures in the
+       datasheet
    * - L6
      - Comparator energy was judged at tt only and reads 0.646 pJ at ff_hot against the 0.6 pJ
        budget
@@ -204,4 +209,60 @@ Review of the first landing
      - Project rows ``delay_range_fast_cold`` and the switch crossing rows; every block's
        shortest bench and the adc bench at the five crossings (``make crossings``, recorded on the
        Crossings page)
+
+Review of the model and the controller's flow
+---------------------------------------------
+
+Building the model's agreement with the transistor codes and the controller's timing found
+four more faults. The model's codes first differed from the transistors' by 2 codes at tt
+with the seeds and at ff_hot, and the flow first closed with -0.43 ns of setup slack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - M1
+     - When the comparator's tail is released, its input pair kicks both top plates up by
+       4 to 8 mV. A plate on VREF was held through a PMOS of twice the resistance of the NMOS
+       that holds a plate on ground, so the side with more plates on VREF took twice the kick
+       (7.2 against 3.8 mV at tt) and the late decisions of a conversion were wrong by up to
+       1.4 LSB, depending on which plates had switched
+     - B
+     - The plate driver's PMOS is widened to 4.5 um, the NMOS's resistance at ss_hot; the two
+       kicks then differ by 0.3 mV and no decision in seven conversions at tt was wrong by more
+       than 0.04 LSB
+     - Adc bench at every corner and seed (``model_match_typ``, ``model_match_corners``,
+       ``inl_typ``, ``inl_corners``); design notes, plate driver
+   * - M2
+     - With mismatch the comparator's offset moves with the common mode: at ff_hot with the
+       first seed the calibration measured 3.25 LSB at 0.69 V, while the conversions' late
+       decisions near 0.19 V saw 4.45 LSB, so a model with one offset was 2 codes off
+     - B
+     - The adc post step measures the offset twice in the same run, from the calibration's
+       decisions and from the untrimmed pass's decisions below 0.3 V, and the model takes it
+       along the common mode; the trimmed codes that the rows compare are used for neither
+     - Rows ``model_match_typ`` and ``model_match_corners``; ``tests/test_adc_offset.py``
+   * - M3
+     - VALID was the OR of the comparator's outputs, so a rising OUTP led it by one gate. The
+       controller's outp logic takes 0.95 ns to its registers against a 0.74 ns clock tree, so
+       at the slow Liberty corner a 1 decision would have been stored as 0 (setup -0.43 ns).
+       The mixed simulation could not show it, because its bridges delay OUTP and VALID alike
+     - A
+     - VALID is held back by two long-channel inverters (OUTP leads it by 1.40 ns at fast,
+       -40 C, 1.98 V and 3.2 ns at ss_cold), and the controller's constraints take a 1 ns lead
+     - Project rows ``valid_lead`` and ``valid_lead_fast_cold`` (comparator bench); rows
+       ``ctrl_setup`` and ``ctrl_hold`` (flow at the slow and fast Liberty corners, 5 % derate)
+   * - M4
+     - The comparator bench searched the trip point over +-30 mV only, so a larger offset read
+       as 30 mV and nothing said so
+     - C
+     - The search spans +-250 mV, and the model bench fails on a trip point at the end of the
+       range
+     - ``tests/test_model_bench.py``; the planted fault ``comparator_pair_bulk`` (an offset of
+       about 100 mV) is caught by the ``sndr`` row
 

@@ -1,6 +1,7 @@
 """The converter as its equations: the charge on both branches, monotonic switching, the comparator
 along the falling common mode, sampled and comparator noise, droop and the calibration."""
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -119,11 +120,14 @@ def weight_table(branches):
     return np.array(table)
 
 
-def array_in_lsb(table, vref=1.0):
-    """What calibration weighs: main LSB and sub plates of both sides in each code's own LSB."""
+def array_in_lsb(table, vref=1.0, steps_per_lsb=8):
+    """What calibration weighs: main LSB and sub plates of both sides in each code's own LSB.
+
+    The LSB comes from the two end transitions, so a coarse sweep serves.
+    """
     rows = {"main_p": [], "sub_p": [], "main_n": [], "sub_n": []}
     for weights_p, weights_n in vref * np.asarray(table):
-        _, lsb = sar.code_widths(weights_p, weights_n)
+        _, lsb = sar.code_widths(weights_p, weights_n, steps_per_lsb=steps_per_lsb)
         rows["main_p"].append(weights_p[3] / lsb)
         rows["sub_p"].append(weights_p[4:] / lsb)
         rows["main_n"].append(weights_n[3] / lsb)
@@ -203,19 +207,24 @@ class Converter:
         previous[0] = held[0]
         return held + (previous - signal(times - self.track - self.settle)) * remains
 
-    def widths(self, trim):
+    def widths(self, trim, steps_per_lsb=256):
         """Code widths 1..1022 in the converter's own LSB, without noise, and that LSB."""
-        return sar.code_widths(*self.plates(trim), decide=self.decider(), common=self.vcm,
-                               reach=float(np.max(np.abs(self.comparator.offset))))
+        return sar.code_widths(*self.plates(trim), steps_per_lsb=steps_per_lsb, decide=self.decider(),
+                               common=self.vcm, reach=float(np.max(np.abs(self.comparator.offset))))
 
     def calibration_common(self):
         weights_p, weights_n = self.plates(TRIM_CODES // 2)
         return self.vcm - (weights_p[3] + np.sum(weights_n[4:])) / 2
 
+    @cached_property
+    def calibration_array(self):
+        """The array as calibration weighs it, and the LSB at the middle trim code."""
+        _, lsb = self.widths(TRIM_CODES // 2, steps_per_lsb=8)
+        return array_in_lsb(self.weights, self.vref), lsb
+
     def calibrate(self, rng=None):
         """The controller's calibration on this array, offset at its common mode, noise drawn."""
-        array = array_in_lsb(self.weights, self.vref)
-        _, lsb = self.widths(TRIM_CODES // 2)
+        array, lsb = self.calibration_array
         common = self.calibration_common()
         offset = float(self.comparator.offset_at(common)) / lsb
         sigma = float(self.comparator.noise_at(common)) / lsb
@@ -228,7 +237,7 @@ class Converter:
 
 def ideal_code(converter):
     """Trim code, between codes, at which the mean carry step is one LSB."""
-    means = [np.mean(sar.carry_steps(converter.widths(code)[0])) for code in range(TRIM_CODES)]
+    means = [np.mean(sar.carry_steps(converter.widths(code, steps_per_lsb=64)[0])) for code in range(TRIM_CODES)]
     if not np.all(np.diff(means) > 0):
         raise ValueError("the mean carry step does not rise with the trim code")
     return float(np.interp(1.0, means, np.arange(TRIM_CODES))), means
