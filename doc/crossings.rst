@@ -43,10 +43,11 @@ only (``switch_power`` and ``cmp_energy`` at tt, ``switch_off_current`` at ff_ho
 ``cmp_noise_hot`` at 125 C) are judged at every crossing here. The figures for the switch,
 delay cell, comparator and droop benches come from one run of ``sweeps/crossings.sh`` without
 mismatch, with the sampling switch and delay cell of this change; it exited 1 on the misses
-listed below. The comparator, carry and model figures come from a later run,
-``sweeps/crossings.sh comparator carry model``, after the plate driver and the comparator's
-VALID were changed, and the adc figures from ``sweeps/crossings.sh adc`` after that; the carry
-and adc runs are on the extracted array, with the fixed mismatch seeds as well as without.
+listed below. The comparator figures come from a later run of ``sweeps/crossings.sh
+comparator`` after the comparator's VALID was held back, and the carry, model and adc figures
+from ``sweeps/crossings.sh carry``, ``model`` and ``adc`` after the plate drivers were made
+three times stronger; the carry and adc runs are on the extracted array, with the fixed
+mismatch seeds as well as without.
 
 Sampling switch
 ---------------
@@ -238,7 +239,7 @@ Bridge array
 ------------
 
 Bench ``carry`` on the extracted array, two seeded samples at each crossing, rerun with the
-plate driver of 4.5 um; each cell gives the range over the two samples. The capacitor corner
+plate driver of 13.5 and 3 um; each cell gives the range over the two samples. The capacitor corner
 moves the MIM against the wiring that the extraction fixes, so the ideal code follows ``cap``
 and not the transistors.
 
@@ -268,20 +269,20 @@ and not the transistors.
      - 2-3
    * - ff_hot, temp=-40
      - 0.714-0.804
-     - 1.018-1.085
+     - 1.018-1.081
      - 0.32-0.37 / 1.71-1.75
      - 0.197
      - 3.06-3.24
      - 2-3
    * - ss_cold_passives_low
      - 0.722-0.812
-     - 1.026-1.093
+     - 1.026-1.097
      - 0.33-0.38 / 1.71-1.75
      - 0.196
      - 3.04-3.22
      - 2-3
    * - ff_hot_passives_high
-     - 0.687-0.866
+     - 0.687-0.862
      - 1.073-1.128
      - 0.04-0.07 / 1.60-1.64
      - 0.224-0.225
@@ -307,8 +308,8 @@ noise sets the trim code of the sine.
      - trim_code
      - trim_error_max_codes
    * - ss_cold, vdd=1.98
-     - 60.65
-     - 59.73
+     - 60.66
+     - 59.72
      - 0.115
      - 3.89
      - 4
@@ -336,7 +337,7 @@ noise sets the trim code of the sine.
      - 1.09
    * - ff_hot_passives_high
      - 59.34
-     - 58.02
+     - 58.03
      - 0.221
      - 3.91
      - 4
@@ -348,9 +349,9 @@ Converter
 ---------
 
 Bench ``adc``, the whole converter with its controller, on the extracted array, at every
-crossing (every block moved in this change), without mismatch and with the two fixed seeds.
-INL is over the eight DC inputs after the controller's own calibration; cells with two figures
-give the nominal run first and then the range over the seeds.
+crossing, without mismatch and with the two fixed seeds, after the plate drivers were made
+three times stronger. INL is over the eight DC inputs after the controller's own calibration;
+cells with two figures give the nominal run first and then the range over the seeds.
 
 .. list-table::
    :header-rows: 1
@@ -363,48 +364,55 @@ give the nominal run first and then the range over the seeds.
      - offset_lsb (seeds)
      - gain
      - flip_error_max_lsb
+     - model_err_max_lsb
    * - ss_cold, vdd=1.98
-     - 0.417; 0.405-0.464
+     - 0.405; 0.869
+     - 0.583
+     - 8; 8-14
+     - 3; 4
+     - -3.25 to 3.13
+     - 1.021
+     - 0.005; 0.007
+     - 1; 1
+   * - ff_hot, vdd=1.62
+     - 0.429; 0.393-0.417
      - 0.810
      - 8; 14
-     - 4
-     - -3.25 to 3
-     - 1.016
-     - 0.006; 0.007
-   * - ff_hot, vdd=1.62
-     - 0.417; 0.417-0.464
-     - 0.643
-     - 8; 14
      - 3
-     - -2.63 to 4.5
-     - 1.031
-     - 0.007; 0.011
+     - -3 to 4
+     - 1.032
+     - 0.007; 0.010-0.011
+     - 0; 1
    * - ff_hot, temp=-40
-     - 0.810; 0.583
-     - 0.429
+     - 0.429; 0.405
+     - 0.810
      - 8; 8-14
      - 3
-     - -3 to 3
-     - 1.027
-     - 0.007; 0.010
+     - -3.25 to 3.38
+     - 1.032
+     - 0.007; 0.010-0.011
+     - 0; 0-1
    * - ss_cold_passives_low
-     - 0; 0-0.75
-     - 0
+     - 0.429; 0.405
+     - 0.810
      - 8; 8-14
      - 3
-     - -3 to 3
-     - 1.030
-     - 0.007; 0.009
+     - -3.25 to 3
+     - 1.032
+     - 0.007; 0.008-0.009
+     - 0; 0-1
    * - ff_hot_passives_high
-     - 0.405; 0.405-0.464
-     - 0.643
+     - 0.405; 0.583-0.607
+     - 0.405
      - 8; 8-14
-     - 3-4
-     - -3 to 4.25
-     - 1.021
+     - 3; 4
+     - -3 to 4.38
+     - 1.023
      - 0.006; 0.007
+     - 0; 1
 
 Every converter row holds at every crossing (inl_typ and inl_corners, cal_periods and
-cal_periods_mismatch, flip_residue and flip_residue_mismatch, and power, which reads 4.1 to
-12.4 uW). An INL of 0 means that all eight codes lay on one straight line, which eight
-quantised DC inputs can do; it is no finer measure of the transfer than the others.
+cal_periods_mismatch, flip_residue and flip_residue_mismatch, model_match_typ and
+model_match_corners, and power, which reads 4.9 to 12.7 uW). With the plate drivers of
+4.5 and 1 um the model's codes were 2 codes off at slow, -40 C, 1.98 V, with and without the
+seeds; that case is now the project row ``model_match_slow_high_supply``.

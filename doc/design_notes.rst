@@ -250,8 +250,17 @@ twice the kick (7.2 against 3.8 mV at tt), which the comparator read as an offse
 were wrong by up to 1.4 LSB, and the model's codes were 2 codes off with the seeds. The PMOS is
 now 4.5 um wide, the NMOS's resistance at ss_hot: the kicks differ by 0.3 mV, no decision in
 seven conversions at tt was wrong by more than 0.04 LSB, and inl_typ went from 0.67 to
-0.46 LSB. The wider PMOS and the comparator's VALID delay raised the converter's power at tt
-from 5.61 to 6.54 uW.
+0.46 LSB.
+
+That match held only at 1.62 V. The PMOS sees VREF on its gate at every supply while the NMOS
+sees VDD, so at slow, -40 C, 1.98 V the NMOS was again much the stronger: the P top plate rose
+18.5 mV in the first 4 ns of a decision against 12.2 mV on N, decisions near the end of a
+conversion were wrong by up to 1.6 LSB, and the model's codes were 2 codes off there. Both
+devices are now three times wider (13.5 and 3 um, about 330 ohm at ss_hot), so a plate holds
+within 0.2 ns, faster than the kick, whatever the ratio of the two. The model's codes then
+matched the transistors' to 1 code at that crossing and to 0 at tt and ff_hot with the seeds.
+The drivers and the comparator's VALID delay raised the converter's power at tt from 5.61 to
+6.64 uW.
 
 Model and its agreement
 -----------------------

@@ -233,11 +233,13 @@ with the seeds and at ff_hot, and the flow first closed with -0.43 ns of setup s
        (7.2 against 3.8 mV at tt) and the late decisions of a conversion were wrong by up to
        1.4 LSB, depending on which plates had switched
      - B
-     - The plate driver's PMOS is widened to 4.5 um, the NMOS's resistance at ss_hot; the two
-       kicks then differ by 0.3 mV and no decision in seven conversions at tt was wrong by more
-       than 0.04 LSB
+     - The plate driver's PMOS was widened to 4.5 um, the NMOS's resistance at ss_hot, which
+       held at 1.62 and 1.8 V but not at slow, -40 C, 1.98 V, where the NMOS's gate sees more
+       drive; both devices are now three times wider (13.5 and 3 um), so a plate holds faster
+       than the kick whatever their ratio
      - Adc bench at every corner and seed (``model_match_typ``, ``model_match_corners``,
-       ``inl_typ``, ``inl_corners``); design notes, plate driver
+       ``inl_typ``, ``inl_corners``) and project row ``model_match_slow_high_supply`` at slow,
+       -40 C, 1.98 V; design notes, plate driver
    * - M2
      - With mismatch the comparator's offset moves with the common mode: at ff_hot with the
        first seed the calibration measured 3.25 LSB at 0.69 V, while the conversions' late
