@@ -119,8 +119,10 @@ and are recorded on the Crossings page.
 Figures
 -------
 
-Every figure comes from one sign-off run (``signoff run signoff/raja_bridge.toml``, and
-``signoff run signoff/cdac.toml`` for the array alone) at commit b635c01, at the four corners above and, where a row asks for it, with the two fixed mismatch
+Every figure comes from one run of the project's CI (``bash .ci/run`` on a clean clone of
+commit c022e23, with an empty HOME), which ran ``signoff run`` on ``signoff/cdac.toml``
+(SIGNOFF PASS) and on ``signoff/raja_bridge.toml`` (SIGNOFF OPEN, with only the two rows of the
+pending list failed), at the four corners above and, where a row asks for it, with the two fixed mismatch
 seeds at each; where a figure was taken at several corners the worst is given. The source says
 what was simulated:
 
@@ -148,13 +150,13 @@ Converter
      - Source
    * - INL after trim, eight DC inputs, no mismatch
      - ±1 LSB
-     - 0.46 LSB
+     - 0.43 LSB
      - tt
      - transistors, extracted array
    * - INL after trim, eight DC inputs, every corner and seed
      - ±2 LSB
      - 0.58 LSB
-     - ss_cold, seed 2
+     - tt seed 2, ss_hot seed 1
      - transistors, extracted array
    * - INL with the trim override at code 0, printed
      -
@@ -168,23 +170,28 @@ Converter
      - transistors, extracted array
    * - calibration time after the release of RST_N
      - ≤ 16 periods
-     - 8 periods, 14 with the seeds
+     - 8 periods, 14 when the second pair runs (ss_cold, and one seed at each corner)
      - every corner
      - transistors, extracted array
    * - power at 500 kS/s, supply and reference, without the controller
      - ≤ 30 µW
-     - 6.54 µW
+     - 6.64 µW
      - tt
      - transistors, extracted array
    * - model codes against transistor codes, no mismatch
      - ±1 LSB
-     - 1 LSB
+     - 0 LSB
      - tt
      - model and transistors of the same run
    * - model codes against transistor codes, every corner and seed
      - ±1 LSB
      - 1 LSB
-     - tt, seed 1
+     - tt, ss_cold and ss_hot seeds
+     - model and transistors of the same run
+   * - model codes against transistor codes at slow, -40 C, 1.98 V
+     - ±1 LSB
+     - 1 LSB
+     - that crossing
      - model and transistors of the same run
    * - smallest carry step after trim
      - ≥ 0.5 LSB
@@ -199,21 +206,21 @@ Converter
    * - mean carry step at trim code 0 and code 7
      - < 1 and > 1 LSB
      - 0.37 and 1.61 LSB
-     - ff_hot and ss_hot
+     - ff_hot seed 1 and ss_hot seed 2
      - transistors, extracted array
    * - top-plate droop over one conversion at full scale
      - ≤ 0.25 LSB
-     - 0.0001 LSB
+     - 0.0006 LSB
      - ff_hot
      - transistors, extracted array
    * - SNDR, -0.5 dBFS near-Nyquist sine (249.9 kHz), 4096 samples
      - ≥ 56 dB
-     - 58.95 dB (60.11 dB at tt)
+     - 58.96 dB (60.10 dB at tt)
      - ff_hot
      - model
    * - SNDR, stretch goal
      - ≥ 59 dB
-     - 58.95 dB, missed at ff_hot only
+     - 58.96 dB, missed at ff_hot only
      - ff_hot
      - model
    * - ENOB at that SNDR, printed
@@ -239,7 +246,7 @@ Converter
    * - full-code INL and DNL at trim code 0, printed
      -
      - 1.75 and 0.94 LSB
-     - ss_cold
+     - ss_cold and ss_hot
      - model
    * - trim code against the ideal code, 100 calibrations under noise, printed
      -
@@ -248,7 +255,7 @@ Converter
      - model
    * - the same over 100 mismatch draws, one calibration each, printed
      -
-     - within 1.85 codes
+     - within 1.84 codes
      - ff_hot
      - model
    * - inputs of ±1.4 V, beyond full scale
@@ -429,7 +436,7 @@ Plots
 
 .. image:: model_spectrum.png
 
-The model's output spectrum at tt, from the model bench's run of the same sign-off run
+The model's output spectrum at tt, from the model bench's run in the same CI run
 (``doc/plot_model.py``).
 
 .. image:: model_linearity.png

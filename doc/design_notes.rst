@@ -247,13 +247,13 @@ Each plate absorbs part of the kick through its driver, and the PMOS that holds 
 had twice the resistance of the NMOS to ground. The side with more plates on VREF then took
 twice the kick (7.2 against 3.8 mV at tt), which the comparator read as an offset of about
 1.5 LSB that depended on which plates had switched. At tt the late decisions of a conversion
-were wrong by up to 1.4 LSB, and the model's codes were 2 codes off with the seeds. The PMOS is
-now 4.5 um wide, the NMOS's resistance at ss_hot: the kicks differ by 0.3 mV, no decision in
-seven conversions at tt was wrong by more than 0.04 LSB, and inl_typ went from 0.67 to
-0.46 LSB.
+were wrong by up to 1.4 LSB, and the model's codes were 2 codes off with the seeds. The PMOS was
+first widened to 4.5 um, the NMOS's resistance at ss_hot: the kicks then differed by 0.3 mV, no
+decision in seven conversions at tt was wrong by more than 0.04 LSB, and inl_typ went from 0.67
+to 0.46 LSB in the sign-off run of that version.
 
-That match held only at 1.62 V. The PMOS sees VREF on its gate at every supply while the NMOS
-sees VDD, so at slow, -40 C, 1.98 V the NMOS was again much the stronger: the P top plate rose
+That match held at 1.62 and 1.8 V only. The PMOS's gate drive is VREF at every supply while
+the NMOS's is VDD, so at slow, -40 C, 1.98 V the NMOS was again much the stronger: the P top plate rose
 18.5 mV in the first 4 ns of a decision against 12.2 mV on N, decisions near the end of a
 conversion were wrong by up to 1.6 LSB, and the model's codes were 2 codes off there. Both
 devices are now three times wider (13.5 and 3 um, about 330 ohm at ss_hot), so a plate holds

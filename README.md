@@ -30,10 +30,11 @@ Verilator.
 
 ## Results
 
-Every figure below comes from one sign-off run at commit b635c01 (`signoff run` on
-`signoff/cdac.toml`, SIGNOFF PASS, and on `signoff/raja_bridge.toml`, SIGNOFF OPEN with only the
-two rows of `signoff/pending` failed). The datasheet in `doc/` gives every figure of that run
-with its corner and source, the functions, the pins and the plots. The bridge arrays are the
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit c022e23
+with an empty HOME, which took 16 min 10 s on 8 cores: `signoff run` on `signoff/cdac.toml` gave
+SIGNOFF PASS, and on `signoff/raja_bridge.toml` SIGNOFF OPEN with only the two rows of
+`signoff/pending` failed. The datasheet in `doc/` gives every figure of that run with its corner
+and source, the functions, the pins and the plots. The bridge arrays are the
 drawn and extracted layout (Magic, capacitance only) in every bench that contains them; the
 other blocks are schematics with junction areas and estimated wire loads. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), each with two
@@ -41,14 +42,14 @@ fixed mismatch seeds where the row asks for them, and the worst is given.
 
 | figure | limit | result | worst at | source | status |
 |---|---|---|---|---|---|
-| INL after trim, eight DC inputs, no mismatch | ±1 LSB | 0.46 LSB | tt | transistors | met |
-| INL after trim, every corner with the seeds | ±2 LSB | 0.58 LSB | ss_cold, seed 2 | transistors | met |
-| calibration time after reset release | ≤ 16 periods | 8, or 14 with the seeds | every corner | transistors | met |
-| power at 500 kS/s with reference charge, without the controller | ≤ 30 µW | 6.54 µW | tt | transistors | met |
+| INL after trim, eight DC inputs, no mismatch | ±1 LSB | 0.43 LSB | tt | transistors | met |
+| INL after trim, every corner with the seeds | ±2 LSB | 0.58 LSB | tt seed 2, ss_hot seed 1 | transistors | met |
+| calibration time after reset release | ≤ 16 periods | 8, or 14 when the second search pair runs | every corner | transistors | met |
+| power at 500 kS/s with reference charge, without the controller | ≤ 30 µW | 6.64 µW | tt | transistors | met |
 | smallest and largest carry step after trim | 0.5 to 1.5 LSB | 0.69 to 1.16 LSB | tt, seed 2 | transistors, extracted array | met |
-| top-plate droop over one conversion | ≤ 0.25 LSB | 0.0001 LSB | ff_hot | transistors | met |
-| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.95 dB (60.11 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
-| model codes against transistor codes | ±1 LSB | 1 LSB | every corner and seed | model and transistors | met |
+| top-plate droop over one conversion | ≤ 0.25 LSB | 0.0006 LSB | ff_hot | transistors | met |
+| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.96 dB (60.10 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
+| model codes against transistor codes | ±1 LSB | 0 LSB without mismatch, 1 LSB with the seeds and at slow, -40 C, 1.98 V | tt, ss_cold and ss_hot seeds | model and transistors | met |
 | comparator noise from .noise | ≤ 0.3 LSB (stretch) | 0.22 LSB | ff_hot | schematic | met |
 | comparator noise at 125 C (plan budget) | ≤ 0.19 LSB | 0.22 LSB | ff_hot | schematic | missed |
 | sampling switch junction forward bias (plan budget) | ≤ 0 V | 0.11 V | ff_hot | schematic | missed |
