@@ -110,14 +110,6 @@ def measured_offset(found):
     return (low + high) / 2, high - low, float(np.mean([common for _, common, _ in found]))
 
 
-def model_codes(network, vref, vcm, comparator, inputs, trim):
-    """The model's codes for the run's inputs, from the run's capacitors and measured offsets."""
-    plates = {side: [f"b{side}{bit}" for bit in converter.PLATE_BITS] for side in converter.SIDES}
-    branches = converter.Branches(network.capacitors, plates, network.trim_nodes)
-    model = converter.Converter(converter.weight_table(branches), vref, vcm, comparator)
-    return model.convert(inputs, trim)
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     record = read_record(folder / "adc.dat")
@@ -181,10 +173,12 @@ def main():
 
     vcm = float(os.environ["SIGNOFF_VCM"])
     plate_vref = at(record, "vref", TRIMMED_SAMPLES[0])
+    # the model with this run's capacitors and measured offsets
+    model = converter.Converter(converter.weight_table(flips.branches(network)), plate_vref, vcm, comparator)
     for label, inputs, codes, code in (("untrimmed", inputs_u, codes_u, 0), ("trimmed", inputs_t, codes_t, trim)):
-        model = model_codes(network, plate_vref, vcm, comparator, inputs, code)
-        print(f"model_codes_{label} = {' '.join(str(value) for value in model)}".replace(" = ", ": ", 1))
-        error = linearity.worst(model - codes)
+        modelled = model.convert(inputs, code)
+        print(f"model_codes_{label} = {' '.join(str(value) for value in modelled)}".replace(" = ", ": ", 1))
+        error = linearity.worst(modelled - codes)
         print(f"model_err{'' if label == 'trimmed' else '_untrimmed'}_max_lsb = {error:.0f}")
 
     start = TRIMMED_SAMPLES[0] - 0.5e-6

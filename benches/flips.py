@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 from benches import netlist
-from model import charge
+from model import charge, converter
 
 # the comparator bench's cin_ff at tt, in reset; it only scales both top-plate steps alike
 COMPARATOR_INPUT_F = 7.6e-15
@@ -112,6 +112,12 @@ def parasitics(own, trim_nodes):
             node = trim_nodes[(side, bit)]
             result[f"trim_node_{side}{bit}"] = sum(value for a, b, value in own if node in (a, b))
     return result
+
+
+def branches(network):
+    """The network as the model's two branches, plates named as in the converter."""
+    plates = {side: [converter.plate(side, bit) for bit in converter.PLATE_BITS] for side in converter.SIDES}
+    return converter.Branches(network.capacitors, plates, network.trim_nodes, network.units)
 
 
 def top_step(network, trim_code, plate_steps):

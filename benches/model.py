@@ -113,8 +113,7 @@ def main():
         netlist.read_subcircuits("\n".join(deck_lines) + "\n" + cells),
         netlist.read_show((folder / "caps.txt").read_text()), netlist.read_show((folder / "devices.txt").read_text()),
         top="", cell="", comparator_input=COMPARATOR_LOAD)
-    plates = {side: [converter.plate(side, bit) for bit in converter.PLATE_BITS] for side in converter.SIDES}
-    branches = converter.Branches(network.capacitors, plates, network.trim_nodes, network.units)
+    branches = flips.branches(network)
     nominal = converter.weight_table(branches)
     print(f"weights_check_lsb = {np.max(np.abs(nominal - measured)) * vref / lsb:.4f}")
 
