@@ -12,7 +12,9 @@ from model import converter, linearity  # noqa: E402
 
 PERIOD = 2e-6
 UNTRIMMED_SAMPLES = [4.5e-6 + PERIOD * k for k in range(8)]
-TRIMMED_SAMPLES = [48.5e-6 + PERIOD * k for k in range(8)]
+TRIMMED_SAMPLES = [52.5e-6 + PERIOD * k for k in range(8)]
+# after the servo's seven conversions, a ramp of 27 conversions across the 512 carry
+CARRY_SAMPLES = [82.5e-6 + PERIOD * k for k in range(27)]
 SECOND_RESET = 20.6e-6
 SIGNALS = ["clk", "rst_n", "done", "cal_done", *[f"d{bit}" for bit in range(9, -1, -1)],
            "trim_out2", "trim_out1", "trim_out0", "inp_src", "inn_src", "topp", "topn", "dly_out",
@@ -110,6 +112,22 @@ def measured_offset(found):
     return (low + high) / 2, high - low, float(np.mean([common for _, common, _ in found]))
 
 
+def carry(record, inputs_t, codes_t, half):
+    """Code widths across the 512 carry from the ramp after the servo, in the trimmed pass's LSB."""
+    inputs_c, codes_c = conversions(record, CARRY_SAMPLES, half)
+    print(f"codes_carry = {' '.join(str(code) for code in codes_c)}".replace(" = ", ": ", 1))
+    lsb = 1 / linearity.best_fit(inputs_t, codes_t)[0]
+    widths = linearity.staircase_widths(inputs_c, codes_c, lsb)
+    if 511 not in widths or 512 not in widths:
+        raise RuntimeError(f"the carry ramp does not straddle 511 and 512: codes {codes_c.min()} to {codes_c.max()}")
+    print(f"carry_ramp_lsb = {(inputs_c[-1] - inputs_c[0]) / lsb:.3f}")
+    print(f"carry_codes_missing = {sum(width == 0 for width in widths.values())}")
+    print(f"carry_width_max_lsb = {max(widths.values()):.3f}")
+    print(f"carry_width_min_lsb = {min(widths.values()):.3f}")
+    print(f"carry_width_511_lsb = {widths[511]:.3f}")
+    print(f"carry_width_512_lsb = {widths[512]:.3f}")
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     record = read_record(folder / "adc.dat")
@@ -180,6 +198,14 @@ def main():
         print(f"model_codes_{label} = {' '.join(str(value) for value in modelled)}".replace(" = ", ": ", 1))
         error = linearity.worst(modelled - codes)
         print(f"model_err{'' if label == 'trimmed' else '_untrimmed'}_max_lsb = {error:.0f}")
+
+    # the 512 carry after trim, in the runs with mismatch: every code there present, none too wide
+    if os.environ.get("SIGNOFF_SEED"):
+        carry(record, inputs_t, codes_t, half)
+    elif time[-1] > CARRY_SAMPLES[0]:
+        raise RuntimeError("a run without mismatch went on to the carry ramp")
+    else:
+        print("carry ramp: not run, this run has no mismatch")
 
     start = TRIMMED_SAMPLES[0] - 0.5e-6
     power = linearity.average_power(time, [record["i_vdd"], record["i_vref"]], [record["vdd"], record["vref"]],

@@ -59,3 +59,23 @@ def code_linearity(widths):
         raise ValueError("need the widths of two or more codes")
     dnl = widths / np.mean(widths) - 1
     return np.concatenate([[0.0], np.cumsum(dnl)]), dnl
+
+
+def staircase_widths(inputs, codes, lsb):
+    """Width in LSB of every code inside an evenly stepped, rising staircase, its end codes left out.
+
+    A code's width is its number of hits times the step, so each is good to one step; a code
+    that no input hit has width 0.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    if inputs.ndim != 1 or inputs.shape != codes.shape or inputs.size < 4:
+        raise ValueError("need four or more inputs, each with its code")
+    if not (np.all(np.isfinite(inputs)) and lsb > 0):
+        raise ValueError("inputs and LSB must be finite numbers")
+    steps = np.diff(inputs)
+    if np.any(steps <= 0) or np.ptp(steps) > 0.02 * np.mean(steps):
+        raise ValueError("the staircase must rise in even steps")
+    step = np.mean(steps) / lsb
+    inner = range(int(codes.min()) + 1, int(codes.max()))
+    return {code: step * int(np.count_nonzero(codes == code)) for code in inner}

@@ -55,3 +55,38 @@ def test_garbled_inputs_fail():
         linearity.worst([np.nan, 1.0])
     with pytest.raises(ValueError):
         linearity.average_power([0, 1], [[1, 1]], [[1, 1]], 0.5, 2)
+
+
+def test_staircase_widths_of_a_known_transfer():
+    inputs = np.arange(-12, 13) * 0.25 * LSB
+    # code 512 is 1.5 LSB wide and 511 missing; the others are 1 LSB
+    edges = np.array([-2.0, -1.0, -1.0, 0.5, 1.5, 2.5]) * LSB
+    codes = 509 + np.searchsorted(edges, inputs, side="right")
+    widths = linearity.staircase_widths(inputs, codes, LSB)
+    assert sorted(widths) == [510, 511, 512, 513, 514]
+    assert widths[511] == 0
+    assert widths[512] == pytest.approx(1.5)
+    assert widths[510] == pytest.approx(1.0)
+    # a staircase read in volts of another LSB scales every width
+    assert linearity.staircase_widths(inputs, codes, 2 * LSB)[512] == pytest.approx(0.75)
+
+
+def test_staircase_counts_a_code_that_noise_splits():
+    inputs = np.arange(8) * 0.25 * LSB
+    codes = np.array([100, 101, 102, 101, 102, 102, 103, 104])
+    assert linearity.staircase_widths(inputs, codes, LSB) == {101: 0.5, 102: 0.75, 103: 0.25}
+
+
+def test_garbled_staircases_fail():
+    inputs = np.arange(6) * 0.25 * LSB
+    codes = np.arange(6) + 500
+    with pytest.raises(ValueError):
+        linearity.staircase_widths(inputs[::-1], codes, LSB)
+    with pytest.raises(ValueError):
+        linearity.staircase_widths(np.array([0, 1, 2, 4, 5, 6]) * 0.25 * LSB, codes, LSB)
+    with pytest.raises(ValueError):
+        linearity.staircase_widths(inputs[:3], codes[:3], LSB)
+    with pytest.raises(ValueError):
+        linearity.staircase_widths(inputs, codes[:5], LSB)
+    with pytest.raises(ValueError):
+        linearity.staircase_widths(inputs, codes, 0.0)
