@@ -41,15 +41,27 @@ def gain(inputs, codes, nominal_lsb):
 
 
 def average_power(time, currents, voltages, start, stop):
-    """Mean of the sum of current times voltage over [start, stop], trapezoidal."""
+    """Mean of the sum of current times voltage over [start, stop], trapezoidal on the record's
+    own time points, so that sub-nanosecond spikes count in full."""
     time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("the record's time must rise")
     if stop <= start or time[0] > start or time[-1] < stop:
         raise ValueError("the window lies outside the record")
-    grid = np.linspace(start, stop, 20001)
-    total = np.zeros_like(grid)
+    if len(currents) != len(voltages) or not currents:
+        raise ValueError("each current needs its voltage")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    total = np.zeros_like(points)
     for current, voltage in zip(currents, voltages):
-        total += np.interp(grid, time, current) * np.interp(grid, time, voltage)
-    return float(np.trapezoid(total, grid) / (stop - start))
+        current, voltage = np.asarray(current, dtype=float), np.asarray(voltage, dtype=float)
+        if current.shape != time.shape or voltage.shape != time.shape:
+            raise ValueError("a waveform does not match the record's time")
+        product = current * voltage
+        if not np.all(np.isfinite(product)):
+            raise ValueError("a waveform holds a value that is not finite")
+        total += np.concatenate([[np.interp(start, time, product)], product[inside], [np.interp(stop, time, product)]])
+    return float(np.trapezoid(total, points) / (stop - start))
 
 
 def code_linearity(widths):

@@ -43,7 +43,44 @@ def test_power_of_a_known_current():
     time = np.linspace(0, 1e-6, 101)
     current = np.where(time < 0.5e-6, 10e-6, 0.0)
     power = linearity.average_power(time, [current], [np.full_like(time, 1.8)], 0, 1e-6)
-    assert power == pytest.approx(9e-6, rel=0.01)
+    # the record falls from 10 uA to 0 over its 10 ns step at 0.49 us, so it holds 4.95 pC
+    assert power == pytest.approx(1.8 * 4.95e-12 / 1e-6, rel=1e-9)
+
+
+def uneven_record(pulse_start, width=0.2e-9, peak=10e-3, stop=16e-6):
+    """Uneven steps as the simulator takes them: coarse where nothing moves, fine over a
+    triangular current pulse of charge peak * width / 2."""
+    coarse = np.cumsum(np.tile([0.37e-9, 1.3e-9, 0.91e-9], int(stop / 2.58e-9) + 2))
+    coarse = coarse[coarse < stop]
+    fine = pulse_start + np.linspace(0, width, 21)
+    time = np.unique(np.concatenate([[0.0, stop], coarse[(coarse < pulse_start) | (coarse > pulse_start + width)], fine]))
+    current = np.interp(time, [pulse_start, pulse_start + width / 2, pulse_start + width], [0, peak, 0], left=0, right=0)
+    return time, current
+
+
+def test_a_short_spike_is_integrated_on_the_record_points():
+    # 1 pC at 1.8 V in 16 us is 0.1125 uW; the pulse sits between two points of a 0.8 ns grid
+    time, current = uneven_record(5.00012e-6)
+    power = linearity.average_power(time, [current], [np.full_like(time, 1.8)], 0, 16e-6)
+    assert power == pytest.approx(1.8 * 1e-12 / 16e-6, rel=1e-6)
+
+
+def test_a_spike_near_the_window_edge_counts_only_inside():
+    # the window cuts the pulse at its peak: half its charge lies inside
+    time, current = uneven_record(9.9999e-6)
+    power = linearity.average_power(time, [current], [np.full_like(time, 1.2)], 2e-6, 9.9999e-6 + 0.1e-9)
+    assert power == pytest.approx(1.2 * 0.5e-12 / (7.9999e-6 + 0.1e-9), rel=1e-6)
+
+
+def test_each_current_takes_its_own_voltage_in_either_order():
+    time, spike = uneven_record(3.00031e-6)
+    steady = np.full_like(time, 2e-6)
+    vdd, vref = np.full_like(time, 1.8), np.full_like(time, 1.2)
+    expected = 1.8 * 2e-6 + 1.2 * 1e-12 / 16e-6
+    assert linearity.average_power(time, [steady, spike], [vdd, vref], 0, 16e-6) == pytest.approx(expected, rel=1e-6)
+    assert linearity.average_power(time, [spike, steady], [vref, vdd], 0, 16e-6) == pytest.approx(expected, rel=1e-6)
+    swapped = linearity.average_power(time, [steady, spike], [vref, vdd], 0, 16e-6)
+    assert swapped != pytest.approx(expected, rel=1e-3)
 
 
 def test_garbled_inputs_fail():
@@ -55,6 +92,14 @@ def test_garbled_inputs_fail():
         linearity.worst([np.nan, 1.0])
     with pytest.raises(ValueError):
         linearity.average_power([0, 1], [[1, 1]], [[1, 1]], 0.5, 2)
+    with pytest.raises(ValueError):
+        linearity.average_power([0, 1, 2], [[1, np.nan, 1]], [[1, 1, 1]], 0, 2)
+    with pytest.raises(ValueError):
+        linearity.average_power([0, 2, 1], [[1, 1, 1]], [[1, 1, 1]], 0, 1)
+    with pytest.raises(ValueError):
+        linearity.average_power([0, 1, 2], [[1, 1]], [[1, 1, 1]], 0, 2)
+    with pytest.raises(ValueError):
+        linearity.average_power([0, 1, 2], [[1, 1, 1]], [], 0, 2)
 
 
 def test_staircase_widths_of_a_known_transfer():
