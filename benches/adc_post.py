@@ -106,6 +106,15 @@ def decisions(record, start, stop, half):
     return found
 
 
+def against_sign(found):
+    """Largest abs(TOPP - TOPN) at the start of a decision whose outcome has the other sign, and
+    how many such decisions there are; (0, 0) when every decision followed its sign."""
+    if not found:
+        raise ValueError("no decision to judge")
+    wrong = [abs(difference) for difference, _, bit in found if difference != 0 and (difference > 0) != bit]
+    return max(wrong, default=0.0), len(wrong)
+
+
 def measured_offset(found):
     """Offset that the decisions allow (middle of their bounds), its bracket and common mode."""
     low, high = converter.offset_bounds([(difference, bit) for difference, _, bit in found])
@@ -188,6 +197,16 @@ def main():
     offsets.sort()
     comparator = converter.Comparator(np.array([common for common, _ in offsets]),
                                       np.array([offset for _, offset in offsets]), np.zeros(2))
+
+    # kickback: without mismatch the comparator has no offset, so a decision that goes against
+    # the sign of TOPP - TOPN as it begins was turned by what the plates picked up
+    deck = (folder / "run.sp").read_text()
+    if not netlist.mismatch_drawn(deck):
+        passes = (decisions(record, UNTRIMMED_SAMPLES[0], SECOND_RESET, half)
+                  + decisions(record, TRIMMED_SAMPLES[0], time[-1], half))
+        largest, count = against_sign(passes)
+        print(f"wrong_sign_decisions = {count}")
+        print(f"wrong_sign_max_lsb = {largest / nominal_lsb:.4f}")
 
     vcm = float(os.environ["SIGNOFF_VCM"])
     plate_vref = at(record, "vref", TRIMMED_SAMPLES[0])

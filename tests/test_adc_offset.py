@@ -42,3 +42,26 @@ def test_no_decision_in_the_window_fails():
     record = record_of([(0.004, True)])
     with pytest.raises(RuntimeError):
         adc_post.decisions(record, 0.5e-6, 1.0e-6, HALF)
+
+
+def test_a_decision_against_its_sign_is_found_in_both_orders():
+    # a 1 at -0.3 mV and a 0 at +0.2 mV went against their sign; the rest followed it
+    found = [(0.004, 0.5, True), (-0.0003, 0.4, True), (-0.002, 0.3, False), (0.0002, 0.2, False)]
+    assert adc_post.against_sign(found) == pytest.approx((0.0003, 2))
+    assert adc_post.against_sign(found[::-1]) == pytest.approx((0.0003, 2))
+
+
+def test_decisions_that_follow_their_sign_give_zero():
+    found = [(0.004, 0.5, True), (-0.0003, 0.4, False), (0.0, 0.3, True)]
+    assert adc_post.against_sign(found) == (0.0, 0)
+
+
+def test_a_wrong_sign_is_read_from_the_record():
+    record = record_of([(0.004, True), (-0.001, True), (0.002, False), (-0.003, False)])
+    largest, count = adc_post.against_sign(adc_post.decisions(record, 0.0, 1.0, HALF))
+    assert (largest, count) == pytest.approx((0.002, 2))
+
+
+def test_no_decision_to_judge_fails():
+    with pytest.raises(ValueError):
+        adc_post.against_sign([])
