@@ -24,6 +24,39 @@ COMPARATOR_LOAD = 8e-15
 # the comparator deck's trip-point search spans +-250 mV
 TRIP_RANGE = 0.25
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+CURVE_SEED = 2000
+
+# the comparator's offset spread over eight fixed mismatch seeds: the common modes of its trip
+# search (V) and the covariance of the offset between them (mV^2), lower triangle row by row.
+# Typed in from "python3 benches/model.py --spread" on the logs of
+# "signoff sim signoff/raja_bridge.toml comparator --corner CORNER --samples 8" with the
+# comparator of commit e1dccf5; a crossing takes its corner's row
+OFFSET_SPREAD = {
+    "tt": ((0.1, 0.15, 0.45, 0.75, 0.8),
+           ((30.4218,),
+            (30.7181, 31.0593),
+            (30.7655, 31.1443, 31.2626),
+            (30.6905, 31.0742, 31.1973, 31.1342),
+            (30.6669, 31.0501, 31.173, 31.1103, 31.0864))),
+    "ss_cold": ((0.1, 0.15, 0.45, 0.75, 0.8),
+                ((36.122,),
+                 (36.1156, 36.1095),
+                 (35.9292, 35.9236, 35.7399),
+                 (35.6441, 35.6381, 35.4554, 35.1752),
+                 (35.5093, 35.5028, 35.32, 35.0425, 34.9118))),
+    "ss_hot": ((0.1, 0.15, 0.45, 0.75, 0.8),
+               ((27.4811,),
+                (27.2318, 28.0259),
+                (26.7604, 28.7608, 30.8921),
+                (26.5583, 28.5715, 30.7194, 30.5496),
+                (26.5578, 28.5704, 30.7178, 30.5481, 30.5468))),
+    "ff_hot": ((0.1, 0.15, 0.45, 0.75, 0.8),
+               ((82.5473,),
+                (59.5863, 45.8927),
+                (19.8797, 22.144, 25.8782),
+                (18.1411, 21.0573, 25.9155, 25.9997),
+                (18.0637, 21.0173, 25.9398, 26.0266, 26.0537))),
+}
 
 
 def simulate(folder, name, text):
@@ -53,11 +86,18 @@ def printed(log, name):
     return float(found[0])
 
 
+def by_common_mode(pairs):
+    """{common mode: mean of the values printed at it}, for a deck that visits a point twice."""
+    grouped = {}
+    for common, value in pairs:
+        grouped.setdefault(float(common), []).append(float(value))
+    return {common: float(np.mean(values)) for common, values in grouped.items()}
+
+
 def comparator_block(log, lsb):
     """Offset against the common mode (volts, added to TOPP - TOPN) and rms input noise (volts)."""
-    trips = {float(cm): float(trip) for cm, trip in re.findall(rf"^trip at cm {NUMBER}: {NUMBER}\s*$", log, re.M)}
-    noises = {float(cm): float(rms) for cm, rms in
-              re.findall(rf"^debug noise cm {NUMBER} integration \S+ hold \S+ rms {NUMBER}\s*$", log, re.M)}
+    trips = by_common_mode(re.findall(rf"^trip at cm {NUMBER}: {NUMBER}\s*$", log, re.M))
+    noises = by_common_mode(re.findall(rf"^debug noise cm {NUMBER} integration \S+ hold \S+ rms {NUMBER}\s*$", log, re.M))
     if len(trips) < 3 or len(noises) < 3:
         raise RuntimeError(f"comparator run: {len(trips)} trip points and {len(noises)} noise points")
     if max(abs(trip) for trip in trips.values()) > 0.99 * TRIP_RANGE:
@@ -68,6 +108,40 @@ def comparator_block(log, lsb):
     offset = -np.array([trips[cm] for cm in common])
     noise = np.interp(common, noise_common, [noises[cm] * lsb for cm in noise_common])
     return converter.Comparator(common, offset, noise)
+
+
+def offset_curves(spread, rng, count):
+    """count offset curves (volts, one row a draw) on the spread's common modes, normal with the
+    spread's covariance."""
+    common, lower = spread
+    size = len(common)
+    if size < 2 or len(lower) != size:
+        raise ValueError("the offset spread needs a covariance row at each of two or more common modes")
+    covariance = np.zeros((size, size))
+    for row, values in enumerate(lower):
+        if len(values) != row + 1:
+            raise ValueError(f"covariance row {row + 1} must hold {row + 1} values")
+        covariance[row, :row + 1] = values
+    if not np.all(np.isfinite(covariance)) or np.any(np.diag(covariance) <= 0):
+        raise ValueError("every variance must be positive")
+    covariance += np.tril(covariance, -1).T
+    values, vectors = np.linalg.eigh(covariance)
+    # rounding leaves an eigenvalue a hair below zero at most; more than that is a typing error
+    if values.min() < -1e-4 * values.max():
+        raise ValueError("the covariance table is not positive semi-definite")
+    root = vectors * np.sqrt(np.clip(values, 0, None)) * 1e-3
+    return np.asarray(common, dtype=float), rng.standard_normal((count, size)) @ root.T
+
+
+def spread_of(logs):
+    """The OFFSET_SPREAD row that seeded comparator logs give: common modes and the offset's
+    covariance (mV^2), rounded as typed in."""
+    curves = [comparator_block(log, 2.4 / 1024) for log in logs]
+    if len(curves) < 3 or any(list(curve.common) != list(curves[0].common) for curve in curves):
+        raise ValueError("need three or more seeded runs over the same common modes")
+    covariance = np.cov(np.array([curve.offset for curve in curves]).T * 1e3)
+    return (tuple(float(common) for common in curves[0].common),
+            tuple(tuple(round(float(value), 4) for value in covariance[row, :row + 1]) for row in range(len(covariance))))
 
 
 def cell_list(netlist_text):
@@ -88,10 +162,15 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
     temperature = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner not in OFFSET_SPREAD:
+        raise RuntimeError(f"no comparator offset spread for corner {corner}")
+    seeded = netlist.mismatch_drawn(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
     lsb = 2 * vref / 1024
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     print(f"cells: {cell_list(cells)}")
-    print("every figure below comes from the model, with parameters from this corner's block runs")
+    print("every figure below comes from the model, with parameters from this run's block simulations"
+          + (" of one fixed mismatch sample" if seeded else ", without mismatch"))
 
     # blocks at this corner
     comparator_log = simulate(folder, "comparator", block_deck("comparator"))
@@ -123,6 +202,7 @@ def main():
                                 droop=droop, settle=settle)
     print(f"comparator_noise_lsb = {np.max(comparator.noise) / lsb:.4f}")
     print(f"comparator_offset_lsb = {comparator.offset_at(vcm) / lsb:.4f}")
+    print(f"comparator_offset_span_lsb = {np.ptp(comparator.offset) / lsb:.4f}")
     print(f"sampled_noise_lsb = {model.sampled_noise * np.sqrt(2) / lsb:.4f}")
     print(f"settle_tau_ns = {settle * 1e9:.3f}")
 
@@ -150,23 +230,43 @@ def main():
         inl, dnl = linearity.code_linearity(widths[label or "_trimmed"])
         print(f"inl{label}_full_max_lsb = {linearity.worst(inl):.4f}")
         print(f"dnl{label}_full_max_lsb = {linearity.worst(dnl):.4f}")
+    trimmed = widths["_trimmed"]
+    print(f"code_width_max_lsb = {np.max(trimmed):.4f}")
+    print(f"widest_code = {int(np.argmax(trimmed)) + 1}")
+    print(f"code_width_min_lsb = {np.min(trimmed):.4f}")
+    print(f"narrowest_code = {int(np.argmin(trimmed)) + 1}")
+    print(f"missing_codes = {int(np.count_nonzero(trimmed == 0))}")
 
-    np.savetxt(folder / "code_widths.txt", np.column_stack([np.arange(1, 1023), widths["_untrimmed"], widths["_trimmed"]]),
+    np.savetxt(folder / "code_widths.txt", np.column_stack([np.arange(1, 1023), widths["_untrimmed"], trimmed]),
                fmt=["%d", "%.6f", "%.6f"], header=f"code, width untrimmed, width at trim code {trim} (LSB)")
 
-    # unit-capacitor mismatch, each draw calibrated under noise
-    draws, draw_errors = [], []
+    if seeded:
+        print("draws: none, this run is itself a mismatch sample")
+        return
+
+    # unit-capacitor mismatch and a comparator offset curve, each draw calibrated under noise
+    curve_common, curves = offset_curves(OFFSET_SPREAD[corner], np.random.default_rng(CURVE_SEED), DRAWS)
+    draws, draw_errors, draw_dnl, missing = [], [], [], 0
     for draw in range(DRAWS):
         drawn = converter.weight_table(branches.drawn(np.random.default_rng(1000 + draw)))
-        sample = converter.Converter(measured + drawn - nominal, vref, vcm, comparator, model.sampled_noise,
-                                     droop, settle)
+        sample = converter.Converter(measured + drawn - nominal, vref, vcm, comparator.plus(curve_common, curves[draw]),
+                                     model.sampled_noise, droop, settle)
         picked = sample.calibrate(rng).trim
-        draw_errors.append(abs(picked - converter.ideal_code(sample)[0]))
+        code_widths = converter.trim_widths(sample)
+        draw_errors.append(abs(picked - converter.ideal_code(sample, code_widths)[0]))
         draws.append(sine_sndr(sample, picked, rng)[0])
+        draw_dnl.append(linearity.worst(linearity.code_linearity(code_widths[picked])[1]))
+        missing += bool(np.any(code_widths[picked] == 0))
     print(f"sndr_mismatch_min_db = {np.min(draws):.2f}")
     print(f"sndr_mismatch_median_db = {np.median(draws):.2f}")
     print(f"trim_error_mismatch_max_codes = {np.max(draw_errors):.3f}")
+    print(f"dnl_mismatch_max_lsb = {np.max(draw_dnl):.4f}")
+    print(f"missing_code_draws = {missing}")
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["--spread"]:
+        # the table row to type in, from the logs of a comparator run with the seeds
+        print(spread_of([pathlib.Path(path).read_text() for path in sys.argv[2:]]))
+    else:
+        main()

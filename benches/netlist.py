@@ -1,4 +1,5 @@
 """Reading a run's netlist and ngspice's `show` tables, to find each device's nets and value."""
+import re
 from dataclasses import dataclass, field
 
 # ngspice's show command cuts device names to this many characters
@@ -141,3 +142,11 @@ def shown(devices, leaf, parameter):
     if entry is None or parameter not in entry:
         raise KeyError(f"{leaf.name}: no {parameter} in the show table")
     return entry[parameter]
+
+
+def mismatch_drawn(deck):
+    """Whether the run draws device mismatch, from the switch that its header sets."""
+    found = {float(value) for value in re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", deck, re.M | re.I)}
+    if len(found) != 1:
+        raise ValueError(f"expected one setting of MC_MM_SWITCH in the run's deck, found {sorted(found)}")
+    return found.pop() != 0

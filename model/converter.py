@@ -148,6 +148,11 @@ class Comparator:
     def noise_at(self, common):
         return np.interp(common, self.common, self.noise)
 
+    def plus(self, common, offset):
+        """The same comparator with a further offset curve added, on both curves' points."""
+        points = np.union1d(self.common, common)
+        return Comparator(points, self.offset_at(points) + np.interp(points, common, offset), self.noise_at(points))
+
 
 @dataclass
 class Converter:
@@ -235,9 +240,16 @@ class Converter:
         return calibration.calibrate_array(array, offset, decide)
 
 
-def ideal_code(converter):
-    """Trim code, between codes, at which the mean carry step is one LSB."""
-    means = [np.mean(sar.carry_steps(converter.widths(code, steps_per_lsb=64)[0])) for code in range(TRIM_CODES)]
+def trim_widths(converter, steps_per_lsb=64):
+    """Code widths at every trim code, [code][1..1022], without noise."""
+    return np.array([converter.widths(code, steps_per_lsb=steps_per_lsb)[0] for code in range(TRIM_CODES)])
+
+
+def ideal_code(converter, widths=None):
+    """Trim code, between codes, at which the mean carry step is one LSB, and the mean carry
+    step at each code; widths as trim_widths gives them, or computed here."""
+    widths = trim_widths(converter) if widths is None else widths
+    means = [np.mean(sar.carry_steps(code_widths)) for code_widths in widths]
     if not np.all(np.diff(means) > 0):
         raise ValueError("the mean carry step does not rise with the trim code")
     return float(np.interp(1.0, means, np.arange(TRIM_CODES))), means

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import converter, sar
+from model import converter, linearity, sar
 
 UNIT = 32e-15
 
@@ -136,3 +136,27 @@ def test_decisions_on_one_side_fail():
         converter.offset_bounds([(0.1, True), (0.2, True)])
     with pytest.raises(ValueError):
         converter.offset_bounds([])
+
+
+def test_a_further_offset_curve_adds_on_both_curves_points():
+    base = converter.Comparator(np.array([0.1, 0.8]), np.array([0.0, 0.7e-3]), np.array([1e-4, 2e-4]))
+    shifted = base.plus(np.array([0.45]), np.array([2e-3]))
+    assert list(shifted.common) == pytest.approx([0.1, 0.45, 0.8])
+    assert shifted.offset_at(0.45) == pytest.approx(2e-3 + 0.35e-3)
+    assert shifted.offset_at(0.1) == pytest.approx(2e-3)
+    assert shifted.noise_at(0.45) == pytest.approx(1.5e-4)
+
+
+def test_an_offset_that_grows_as_the_plates_fall_loses_the_codes_above_mid_scale():
+    lsb = ideal_converter().full_scale(0) / 511
+    model = ideal_converter()
+    model.comparator = converter.Comparator(np.array([0.3, 0.6, 0.75]), np.array([2 * lsb, 2 * lsb, 0.0]),
+                                            np.zeros(3))
+    widths, _ = model.widths(0)
+    # code 511 takes the two that the late decisions skip
+    assert widths[510] == pytest.approx(3.0, abs=0.02)
+    assert list(np.flatnonzero(widths == 0) + 1) == [512, 513]
+    assert linearity.worst(linearity.code_linearity(widths)[1]) == pytest.approx(2.0, abs=0.02)
+    # the same offset at every common mode only shifts the transfer
+    flat, _ = ideal_converter(offset=2 * lsb).widths(0)
+    assert linearity.worst(linearity.code_linearity(flat)[1]) < 0.02

@@ -50,3 +50,75 @@ def test_the_cell_list_says_which_cell_is_extracted():
     text = "* extracted by Magic\n.subckt cdac a b\n.ends\n.subckt comparator a\n.ends\n"
     assert bench.cell_list(text) == "cdac (extracted), comparator (schematic)"
     assert bench.cell_list(text.replace("extracted by Magic", "")) == "cdac (schematic), comparator (schematic)"
+
+
+def test_a_common_mode_visited_twice_takes_the_mean_in_either_order():
+    for first, second in (("0.0015", "0.0025"), ("0.0025", "0.0015")):
+        log = COMPARATOR_LOG.replace("trip at cm 0.45: 0.0015", f"trip at cm 0.45: {first}") + f"trip at cm 0.45: {second}\n"
+        comparator = bench.comparator_block(log, LSB)
+        assert list(comparator.common) == [0.15, 0.45, 0.75]
+        assert comparator.offset_at(0.45) == pytest.approx(-0.002)
+
+
+# 1 mV and 2 mV of sigma, correlation 0.5
+SPREAD = ((0.15, 0.75), ((1.0,), (1.0, 4.0)))
+
+
+def test_offset_curves_have_the_typed_sigma_and_correlation():
+    common, curves = bench.offset_curves(SPREAD, np.random.default_rng(5), 40000)
+    assert list(common) == [0.15, 0.75]
+    assert np.std(curves, axis=0) == pytest.approx([1e-3, 2e-3], rel=0.02)
+    assert np.corrcoef(curves.T)[0, 1] == pytest.approx(0.5, abs=0.02)
+    _, against = bench.offset_curves(((0.15, 0.75), ((1.0,), (-1.0, 4.0))), np.random.default_rng(5), 40000)
+    assert np.corrcoef(against.T)[0, 1] == pytest.approx(-0.5, abs=0.02)
+
+
+def test_a_change_along_the_common_mode_survives_a_near_total_correlation():
+    # 30 mV^2 at both points and 0.045 mV^2 for their difference, as a seeded comparator gives
+    spread = ((0.15, 0.75), ((30.0,), (29.9775, 30.0)))
+    _, curves = bench.offset_curves(spread, np.random.default_rng(7), 40000)
+    assert np.std(curves[:, 1] - curves[:, 0]) == pytest.approx(0.212e-3, rel=0.03)
+
+
+def test_a_garbled_spread_fails():
+    rng = np.random.default_rng(1)
+    for spread in [((0.15, 0.75), ((1.0,),)),
+                   ((0.15, 0.75), ((1.0,), (0.5,))),
+                   ((0.15, 0.75), ((1.0,), (3.0, 4.0))),
+                   ((0.15, 0.75), ((0.0,), (0.0, 4.0))),
+                   ((0.15, 0.75), ((1.0,), (np.nan, 4.0))),
+                   ((0.15,), ((1.0,),)),
+                   ((0.1, 0.4, 0.7), ((1.0,), (0.9, 1.0), (0.9, -0.9, 1.0)))]:
+        with pytest.raises(ValueError):
+            bench.offset_curves(spread, rng, 10)
+
+
+def test_every_corner_has_a_spread_that_draws():
+    for corner, spread in bench.OFFSET_SPREAD.items():
+        common, curves = bench.offset_curves(spread, np.random.default_rng(2), 4)
+        assert curves.shape == (4, len(common)), corner
+        assert np.all(np.isfinite(curves)), corner
+
+
+def seeded_log(trip_low, trip_mid, trip_high):
+    trips = f"trip at cm 0.15: {trip_low}\ntrip at cm 0.45: {trip_mid}\ntrip at cm 0.75: {trip_high}\n"
+    return trips + "\n".join(line for line in COMPARATOR_LOG.splitlines() if line.startswith("debug"))
+
+
+def test_the_spread_of_seeded_logs_in_either_order():
+    # low point moves 2 mV a seed, the top one 1 mV against it, the middle one alone
+    logs = [seeded_log(0.002 * k, 0.001 * (k % 2), -0.001 * k) for k in (-1, 0, 1, 2)]
+    common, lower = bench.spread_of(logs)
+    assert common == (0.15, 0.45, 0.75)
+    variance = np.var([2.0 * k for k in (-1, 0, 1, 2)], ddof=1)
+    # the offset is the negative trip
+    assert lower[0][0] == pytest.approx(variance, abs=1e-4)
+    assert lower[2][2] == pytest.approx(variance / 4, abs=1e-4)
+    assert lower[2][0] == pytest.approx(-variance / 2, abs=1e-4)
+    assert lower[1][1] == pytest.approx(np.var([k % 2 for k in (-1, 0, 1, 2)], ddof=1), abs=1e-4)
+    assert bench.spread_of(logs[::-1]) == (common, lower)
+
+
+def test_too_few_seeded_logs_fail():
+    with pytest.raises(ValueError):
+        bench.spread_of([COMPARATOR_LOG, COMPARATOR_LOG])

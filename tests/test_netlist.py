@@ -69,3 +69,13 @@ def test_a_garbled_show_table_fails():
         netlist.read_show("     device c.a c.b\ncapacitance 1e-15\n")
     with pytest.raises(ValueError):
         netlist.read_show("nothing here\n")
+
+
+def test_the_mismatch_switch_is_read_from_the_deck():
+    assert not netlist.mismatch_drawn("* run at tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert netlist.mismatch_drawn("* run at tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not netlist.mismatch_drawn(".param MC_MM_SWITCH=0\n.end\n.param MC_MM_SWITCH=0\n")
+    with pytest.raises(ValueError):
+        netlist.mismatch_drawn("* run at tt\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(ValueError):
+        netlist.mismatch_drawn(".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n")
