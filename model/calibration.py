@@ -1,12 +1,41 @@
+"""The controller's calibration rule, as rtl/sar_ctrl.sv runs it, on an array's own weights.
+
+One measurement is one conversion period. In LSB, a main LSB weighs 32 + E(n) at trim code n, E
+being the carry step less one LSB, and the comparator adds its offset o.
+
+1. Offset, one period at code 4: a SAR on the sub-DAC alone (sign and five bits, one decision
+   each) gives r = floor(o), held to -10..10, so 0 <= v = o - r < 1 inside that range.
+2. A-search, three periods of nine votes: P switches its main LSB down and k = 1 - r sub units
+   (up while k > 0), N its whole sub-DAC down; the comparator sees -E(n) + v, and a binary search
+   on the majority finds n_A, the highest code with E(n) <= v.
+3. B-search, the mirror (N's main LSB, k = 1 + r units on N, P's sub-DAC): it sees E(n) + v and
+   finds n_B, the highest code with E(n) < -v.
+4. A pair that ends at code 0 or 7, or whose codes lie 4 or more apart, runs again one unit of
+   offset code further (r + 1 when n_A >= n_B, else r - 1, held to -10..10); the pair that stays
+   off the ends, else the tighter one, else the first, is kept with its offset code.
+5. Confirmation, one period a search of the kept pair: each search's result rests on one
+   decision taken at a higher bit (the code just above an odd result, the result itself when it
+   is even); that code is tried again with nine votes, and only six of nine against that
+   decision overturn it. The result becomes that code when kept, one below when not.
+6. TRIM = round((n_A + n_B) / 2), halves up: v cancels between the two.
+
+So CAL_DONE rises 10 periods after the reset's release, or 16 when the second pair runs. Eleven
+raised units lift a sub plate from VREF by 11 VREF / 32.4, to 1.61 V: under the 1.62 V supply.
+"""
 import math
-from dataclasses import dataclass
-from typing import Callable, Optional, Sequence, Tuple
+from dataclasses import dataclass, field
+from typing import Callable, Dict, List, Optional, Sequence, Tuple
 
 MAIN_UNIT = 32
 SUB_UNITS = 31
-OFFSET_LIMIT = 7
+OFFSET_LIMIT = 10
 TRIM_CODES = 8
 SUB_WEIGHTS = (16, 8, 4, 2, 1)
+OFFSET_STEP_TRIM = 4
+VOTES = 9
+MAJORITY = VOTES // 2 + 1
+# votes of nine against a search's decision that overturn it at confirmation
+OVERTURN = 6
 
 Pair = Tuple[int, int]
 
@@ -21,8 +50,22 @@ class Calibration:
     offset_code: int
     first_pair: Pair
     second_pair: Optional[Pair]
+    kept_pair: Pair
+    confirmed_pair: Pair
     trim: int
     measurements: int
+
+
+@dataclass
+class Ask:
+    """One decision or one trial: the comparator's input less its offset, in LSB, decided votes
+    times; the rule reads the count of ones only as ones >= cut. period counts measurements from
+    the offset step (0); trim is the code under test in that period."""
+    seen: float
+    votes: int
+    cut: int
+    period: int
+    trim: int
 
 
 def _check_code(name: str, value) -> int:
@@ -33,59 +76,55 @@ def _check_code(name: str, value) -> int:
     return value
 
 
+def clamp_offset(code: int) -> int:
+    return max(-OFFSET_LIMIT, min(OFFSET_LIMIT, code))
+
+
 def off_the_ends(pair: Pair) -> bool:
     return all(0 < code < TRIM_CODES - 1 for code in pair)
 
 
 def needs_second_pair(pair: Pair) -> bool:
     n_a, n_b = pair
-    return not off_the_ends(pair) or n_a - n_b >= 4
+    return not off_the_ends(pair) or abs(n_a - n_b) >= 4
+
+
+def second_offset_code(pair: Pair, offset_code: int) -> int:
+    # n_A >= n_B: v is high, one unit more takes it down
+    return clamp_offset(offset_code + 1 if pair[0] >= pair[1] else offset_code - 1)
+
+
+def keeps_second(first: Pair, second: Pair) -> bool:
+    if off_the_ends(first) != off_the_ends(second):
+        return off_the_ends(second)
+    return abs(second[0] - second[1]) < abs(first[0] - first[1])
 
 
 def choose_pair(first: Pair, second: Optional[Pair]) -> Pair:
-    if second is None:
-        return first
-    if off_the_ends(first) != off_the_ends(second):
-        return first if off_the_ends(first) else second
-    if abs(second[0] - second[1]) < abs(first[0] - first[1]):
+    if second is not None and keeps_second(first, second):
         return second
     return first
 
 
-def choose_trim(n_a: int, n_b: int, n_a2: Optional[int] = None, n_b2: Optional[int] = None) -> int:
-    first = (_check_code("n_a", n_a), _check_code("n_b", n_b))
-    if (n_a2 is None) != (n_b2 is None):
-        raise ValueError("the second pair needs both n_a2 and n_b2")
-    second = None
-    if n_a2 is not None:
-        if not needs_second_pair(first):
-            raise ValueError(f"the pair {first} does not call for a second pair")
-        second = (_check_code("n_a2", n_a2), _check_code("n_b2", n_b2))
-    n_a, n_b = choose_pair(first, second)
+def confirm_code(result: int) -> int:
+    """Code whose decision at a higher bit a search's result rests on, within 1..7."""
+    _check_code("result", result)
+    return min(TRIM_CODES - 1, max(1, result + 1 if result % 2 else result))
+
+
+def keep_votes_needed(result: int) -> int:
+    """Votes for keeping that the confirmation needs: the search kept that code when it is the result."""
+    return VOTES - OVERTURN + 1 if confirm_code(result) == result else OVERTURN
+
+
+def confirmed(result: int, keep: bool) -> int:
+    code = confirm_code(result)
+    return code if keep else code - 1
+
+
+def trim_of(pair: Pair) -> int:
+    n_a, n_b = (_check_code("n_a", pair[0]), _check_code("n_b", pair[1]))
     return (n_a + n_b + 1) // 2
-
-
-def majority(decide: Callable[[float], bool], difference: float) -> bool:
-    return sum(bool(decide(difference)) for _ in range(3)) >= 2
-
-
-def measure_offset(offset: float, decide: Callable[[float], bool] = ideal_comparator,
-                   sub_p: Sequence[float] = SUB_WEIGHTS, sub_n: Sequence[float] = SUB_WEIGHTS) -> int:
-    code = 0
-    difference = offset
-    for weight_p, weight_n in zip(tuple(sub_p) + (0,), tuple(sub_n) + (0,)):
-        bit = bool(decide(difference))
-        code = 2 * code + bit
-        difference += -weight_p if bit else weight_n
-    return max(-OFFSET_LIMIT, min(OFFSET_LIMIT, code - 32))
-
-
-def search(keep: Callable[[int], bool]) -> int:
-    code = 0
-    for bit in (4, 2, 1):
-        if keep(code | bit):
-            code |= bit
-    return code
 
 
 def raised_units(units: int, sub: Sequence[float]) -> float:
@@ -126,28 +165,104 @@ class Array:
                 - sum(self.sub_p[n]))
 
 
-def search_pair(array: Array, offset: float, offset_code: int,
-                decide: Callable[[float], bool] = ideal_comparator) -> Pair:
-    n_a = search(lambda n: majority(decide, array.seen_a(n, offset_code) + offset))
-    n_b = search(lambda n: not majority(decide, array.seen_b(n, offset_code) + offset))
-    return n_a, n_b
+@dataclass
+class _Record:
+    offset_code: int = 0
+    pairs: List[Pair] = field(default_factory=list)
+    kept: Optional[Pair] = None
+    confirmed: Optional[Pair] = None
+    trim: Optional[int] = None
+    periods: int = 0
+
+
+def steps(array: Array, record: _Record):
+    """The rule as a generator: it yields an Ask for each decision or trial and is sent the count
+    of ones that the comparator gave; what it found goes into record."""
+    # offset step, one decision a bit
+    code, seen = 0, 0
+    for weight_p, weight_n in zip(tuple(array.sub_p[OFFSET_STEP_TRIM]) + (0,), tuple(array.sub_n[OFFSET_STEP_TRIM]) + (0,)):
+        bit = (yield Ask(seen, 1, 1, 0, OFFSET_STEP_TRIM)) >= 1
+        code = 2 * code + bit
+        seen += -weight_p if bit else weight_n
+    offset_code = clamp_offset(code - 32)
+    record.offset_code = offset_code
+    period = 1
+
+    def search(side, r, start):
+        found = 0
+        for index, bit in enumerate((4, 2, 1)):
+            n = found | bit
+            seen = array.seen_a(n, r) if side == "a" else array.seen_b(n, r)
+            ones = yield Ask(seen, VOTES, MAJORITY, start + index, n)
+            # A keeps a code on a majority of ones, B on a majority of zeros
+            if (ones >= MAJORITY) == (side == "a"):
+                found = n
+        return found
+
+    n_a = yield from search("a", offset_code, period)
+    n_b = yield from search("b", offset_code, period + 3)
+    period += 6
+    first = (n_a, n_b)
+    record.pairs.append(first)
+    kept, kept_code = first, offset_code
+    if needs_second_pair(first):
+        second_code = second_offset_code(first, offset_code)
+        n_a = yield from search("a", second_code, period)
+        n_b = yield from search("b", second_code, period + 3)
+        period += 6
+        second = (n_a, n_b)
+        record.pairs.append(second)
+        if keeps_second(first, second):
+            kept, kept_code = second, second_code
+    record.kept = kept
+
+    # confirmation of each search's result
+    results = []
+    for side, result in zip("ab", kept):
+        code = confirm_code(result)
+        seen = array.seen_a(code, kept_code) if side == "a" else array.seen_b(code, kept_code)
+        needed = keep_votes_needed(result)
+        # A keeps on ones, B on zeros
+        cut = needed if side == "a" else VOTES - needed + 1
+        ones = yield Ask(seen, VOTES, cut, period, code)
+        period += 1
+        keep = ones >= cut if side == "a" else ones < cut
+        results.append(confirmed(result, keep))
+    record.confirmed = tuple(results)
+    record.trim = trim_of(record.confirmed)
+    record.periods = period
+
+
+def _result(record: _Record) -> Calibration:
+    second = record.pairs[1] if len(record.pairs) > 1 else None
+    return Calibration(record.offset_code, record.pairs[0], second, record.kept, record.confirmed,
+                       record.trim, record.periods)
+
+
+def _check_offset(offset) -> float:
+    if math.isnan(float(offset)):
+        raise ValueError("offset must be a number")
+    return offset
 
 
 def calibrate_array(array: Array, offset: float,
-                    decide: Callable[[float], bool] = ideal_comparator) -> Calibration:
-    """Whole calibration on an array's own weights; offset is the comparator's, in LSB."""
-    if math.isnan(float(offset)):
-        raise ValueError("offset must be a number")
-    # the offset step runs at trim code 4
-    offset_code = measure_offset(offset, decide, array.sub_p[4], array.sub_n[4])
-    first = search_pair(array, offset, offset_code, decide)
-    second = None
-    if needs_second_pair(first):
-        # one unit higher, held at the clamp so that no more than 8 units are raised
-        second = search_pair(array, offset, min(offset_code + 1, OFFSET_LIMIT), decide)
-    trim = choose_trim(*first, *(second or (None, None)))
-    measurements = 1 + 6 * (2 if second else 1)
-    return Calibration(offset_code, first, second, trim, measurements)
+                    decide: Callable[[float], bool] = ideal_comparator,
+                    asks: Optional[List[Ask]] = None) -> Calibration:
+    """Whole calibration on an array's own weights; offset is the comparator's, in LSB. decide is
+    called once a vote with the comparator's whole input; asks, if given, collects each Ask."""
+    offset = _check_offset(offset)
+    record = _Record()
+    rule = steps(array, record)
+    try:
+        ask = next(rule)
+        while True:
+            if asks is not None:
+                asks.append(ask)
+            ones = sum(bool(decide(ask.seen + offset)) for _ in range(ask.votes))
+            ask = rule.send(ones)
+    except StopIteration:
+        pass
+    return _result(record)
 
 
 def calibrate(carry_error: Sequence[float], offset: float,
@@ -159,3 +274,42 @@ def calibrate(carry_error: Sequence[float], offset: float,
     if any(math.isnan(value) for value in errors):
         raise ValueError("carry_error must be numbers")
     return calibrate_array(Array.ideal(errors), offset, decide)
+
+
+def _normal_cdf(x: float) -> float:
+    return 0.5 * math.erfc(-x / math.sqrt(2.0))
+
+
+def _at_least(cut: int, votes: int, p_one: float) -> float:
+    """Probability of cut or more ones in votes independent decisions."""
+    return sum(math.comb(votes, k) * p_one ** k * (1.0 - p_one) ** (votes - k) for k in range(cut, votes + 1))
+
+
+def trim_probabilities(array: Array, offset: float, sigma: float, floor: float = 1e-15) -> Dict[int, float]:
+    """Exact probability of each trim code under Gaussian comparator noise of sigma LSB (rms),
+    independent from vote to vote, by walking every branch of the rule. Branches less likely than
+    floor are dropped; their total comes back under the key None, so that no mass is lost unseen."""
+    offset = _check_offset(offset)
+    if not sigma > 0:
+        raise ValueError("sigma must be positive")
+    found: Dict[Optional[int], float] = {}
+
+    def walk(answers, probability):
+        record = _Record()
+        rule = steps(array, record)
+        try:
+            ask = next(rule)
+            for ones in answers:
+                ask = rule.send(ones)
+        except StopIteration:
+            found[record.trim] = found.get(record.trim, 0.0) + probability
+            return
+        p_yes = _at_least(ask.cut, ask.votes, _normal_cdf((ask.seen + offset) / sigma))
+        for ones, branch in ((ask.cut, p_yes), (ask.cut - 1, 1.0 - p_yes)):
+            if probability * branch < floor:
+                found[None] = found.get(None, 0.0) + probability * branch
+            elif branch > 0:
+                walk(answers + [ones], probability * branch)
+
+    walk([], 1.0)
+    return found

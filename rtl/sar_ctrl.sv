@@ -20,22 +20,31 @@ module sar_ctrl (
     output logic [2:0] trim_out
 );
 
-    localparam logic [1:0] IDLE    = 2'd0;
-    localparam logic [1:0] CONVERT = 2'd1;
-    localparam logic [1:0] OFFSET  = 2'd2;
-    localparam logic [1:0] TRIAL   = 2'd3;
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] CONVERT = 3'd1;
+    localparam logic [2:0] OFFSET  = 3'd2;
+    localparam logic [2:0] TRIAL   = 3'd3;
+    localparam logic [2:0] CONFIRM = 3'd4;
+
+    // r is held to -10..10, so that k = 1 -+ r raises at most 11 sub units
+    localparam logic signed [4:0] OFFSET_LIMIT = 5'sd10;
+    // nine votes a trial; at confirmation six against a search's decision overturn it
+    localparam logic [3:0] MAJORITY = 4'd5;
+    localparam logic [3:0] OVERTURN = 4'd6;
 
     localparam logic SEARCH_A = 1'b0;
     localparam logic SEARCH_B = 1'b1;
 
     // period state, clocked by clk rise
-    logic [1:0]  period;
+    logic [2:0]  period;
     logic        side;
     logic [2:0]  test_bit;
     logic [2:0]  prefix;
     logic        second_pair;
-    logic signed [3:0] offset_code;
+    logic signed [4:0] offset_code;
+    logic signed [4:0] first_code;
     logic [2:0]  found_a;
+    logic [2:0]  found_b;
     logic [2:0]  first_a;
     logic [2:0]  first_b;
     logic [2:0]  trim_code;
@@ -72,7 +81,7 @@ module sar_ctrl (
         case (period)
             CONVERT: last_count = 4'd9;
             OFFSET:  last_count = 4'd5;
-            default: last_count = 4'd2;
+            default: last_count = 4'd8;
         endcase
         switching   = (period == CONVERT && count <= 4'd8) || (period == OFFSET && count <= 4'd4);
         plate_index = (period == CONVERT ? 4'd8 : 4'd4) - count;
@@ -140,8 +149,8 @@ module sar_ctrl (
     assign dly_in = pending & active & ~dly_out;
 
     // calibration patterns, set while tracking and flipped by the first delay
-    logic signed [4:0] offset_wide;
-    logic signed [4:0] units;
+    logic signed [5:0] offset_wide;
+    logic signed [5:0] units;
     logic [4:0]  magnitude;
     logic        raise;
     logic [8:0]  own_before;
@@ -152,10 +161,10 @@ module sar_ctrl (
     logic [8:0]  pattern_p;
     logic [8:0]  pattern_n;
 
-    assign offset_wide = {offset_code[3], offset_code};
-    assign units       = side == SEARCH_A ? 5'sd1 - offset_wide : 5'sd1 + offset_wide;
-    assign raise       = units > 5'sd0;
-    assign magnitude   = raise ? units : -units;
+    assign offset_wide = {offset_code[4], offset_code};
+    assign units       = side == SEARCH_A ? 6'sd1 - offset_wide : 6'sd1 + offset_wide;
+    assign raise       = units > 6'sd0;
+    assign magnitude   = 5'(raise ? units : -units);
 
     always_comb begin
         own_before   = {3'd0, 1'b0, raise ? magnitude : 5'd0};
@@ -163,7 +172,7 @@ module sar_ctrl (
         other_after  = {3'd0, 1'b0, 5'b11111};
         own_plates   = flipped ? own_after : own_before;
         other_plates = flipped ? other_after : 9'd0;
-        if (period != TRIAL) begin
+        if (period != TRIAL && period != CONFIRM) begin
             pattern_p = 9'd0;
             pattern_n = 9'd0;
         end else if (side == SEARCH_A) begin
@@ -179,17 +188,24 @@ module sar_ctrl (
     assign dn = (sar_n & {9{active}}) | pattern_n;
 
     // trial results and the trim choice
+    logic [3:0]  ones;
+    logic [3:0]  keep_votes;
     logic        majority;
     logic        keep;
     logic [2:0]  found;
-    logic signed [3:0] measured_offset;
+    logic signed [4:0] measured_offset;
+    logic signed [4:0] next_code;
     logic        rerun;
-    logic        first_off_ends;
-    logic        latest_off_ends;
-    logic [2:0]  spread_first;
-    logic [2:0]  spread_latest;
-    logic        take_latest;
-    logic [3:0]  chosen_sum;
+    logic        take_second;
+    logic [2:0]  kept_a;
+    logic [2:0]  kept_b;
+    logic signed [4:0] kept_code;
+    logic [2:0]  result;
+    logic [2:0]  check_code;
+    logic        prior_keep;
+    logic        confirm_keep;
+    logic [2:0]  confirmed;
+    logic [3:0]  confirmed_sum;
     logic [5:0]  offset_sar;
 
     function automatic logic off_ends(input logic [2:0] a, input logic [2:0] b);
@@ -200,34 +216,67 @@ module sar_ctrl (
         return a >= b ? a - b : b - a;
     endfunction
 
-    // offset code is sign and five bits, 32 at zero
+    // the code whose decision at a higher bit a search's result rests on, within 1..7
+    function automatic logic [2:0] confirm_code(input logic [2:0] a);
+        if (a == 3'd0)
+            return 3'd1;
+        else if (a == 3'd7 || (a & 3'd1) == 3'd0)
+            return a;
+        else
+            return a + 3'd1;
+    endfunction
+
+    function automatic logic signed [4:0] clamp_offset(input logic signed [5:0] code);
+        if (code < -6'sd10)
+            return -OFFSET_LIMIT;
+        else if (code > 6'sd10)
+            return OFFSET_LIMIT;
+        else
+            return 5'(code);
+    endfunction
+
+    function automatic logic [3:0] count_ones(input logic [8:0] votes);
+        logic [3:0] total;
+        total = 4'd0;
+        for (int i = 0; i < 9; i++)
+            total = total + {3'd0, votes[i]};
+        return total;
+    endfunction
+
+    // offset code is sign and five bits, 32 at zero; a trial's nine votes are decision[9:1]
     assign offset_sar = decision[9:4];
-    assign majority   = decision[9] ? decision[8] | decision[7] : decision[8] & decision[7];
+    assign ones       = count_ones(decision[9:1]);
+    assign majority   = ones >= MAJORITY;
 
     always_comb begin
         keep  = side == SEARCH_A ? majority : ~majority;
         found = prefix | (keep ? test_bit : 3'd0);
 
-        if (offset_sar < 6'd25)
-            measured_offset = -4'sd7;
-        else if (offset_sar > 6'd39)
-            measured_offset = 4'sd7;
-        else
-            measured_offset = 4'(offset_sar - 6'd32);
+        measured_offset = clamp_offset(6'(signed'({1'b0, offset_sar}) - 7'sd32));
 
-        rerun = !off_ends(found_a, found) || (found_a > found && found_a - found >= 3'd4);
-        first_off_ends  = off_ends(first_a, first_b);
-        latest_off_ends = off_ends(found_a, found);
-        spread_first    = spread(first_a, first_b);
-        spread_latest   = spread(found_a, found);
+        // n_A >= n_B: v is high, one unit more of offset code takes it down
+        rerun     = !off_ends(found_a, found) || spread(found_a, found) >= 3'd4;
+        next_code = clamp_offset(found_a >= found ? offset_wide + 6'sd1 : offset_wide - 6'sd1);
+
+        // the pair that stays off the ends, else the tighter one, else the first
         if (!second_pair)
-            take_latest = 1'b1;
-        else if (first_off_ends != latest_off_ends)
-            take_latest = latest_off_ends;
+            take_second = 1'b0;
+        else if (off_ends(first_a, first_b) != off_ends(found_a, found))
+            take_second = off_ends(found_a, found);
         else
-            take_latest = spread_latest < spread_first;
-        chosen_sum = take_latest ? {1'b0, found_a} + {1'b0, found}
-                                 : {1'b0, first_a} + {1'b0, first_b};
+            take_second = spread(found_a, found) < spread(first_a, first_b);
+        kept_a    = second_pair && !take_second ? first_a : found_a;
+        kept_b    = second_pair && !take_second ? first_b : found;
+        kept_code = second_pair && !take_second ? first_code : offset_code;
+
+        // confirmation: A keeps on ones, B on zeros; six votes against the search overturn it
+        result       = side == SEARCH_A ? found_a : found_b;
+        check_code   = confirm_code(result);
+        prior_keep   = check_code == result;
+        keep_votes   = side == SEARCH_A ? ones : 4'd9 - ones;
+        confirm_keep = keep_votes >= (prior_keep ? 4'd10 - OVERTURN : OVERTURN);
+        confirmed    = confirm_keep ? check_code : check_code - 3'd1;
+        confirmed_sum = {1'b0, found_a} + {1'b0, confirmed};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -237,8 +286,10 @@ module sar_ctrl (
             test_bit    <= 3'd4;
             prefix      <= 3'd0;
             second_pair <= 1'b0;
-            offset_code <= 4'sd0;
+            offset_code <= 5'sd0;
+            first_code  <= 5'sd0;
             found_a     <= 3'd0;
+            found_b     <= 3'd0;
             first_a     <= 3'd0;
             first_b     <= 3'd0;
             trim_code   <= 3'd0;
@@ -278,18 +329,33 @@ module sar_ctrl (
                     prefix    <= 3'd0;
                     trim_code <= 3'd4;
                 end else if (!second_pair && rerun) begin
-                    // the second pair runs one unit higher, held at 7 so that k stays within 8 units
+                    // the second pair, one unit of offset code further
                     first_a     <= found_a;
                     first_b     <= found;
+                    first_code  <= offset_code;
                     second_pair <= 1'b1;
-                    if (offset_code != 4'sd7)
-                        offset_code <= offset_code + 4'sd1;
+                    offset_code <= next_code;
                     side        <= SEARCH_A;
                     test_bit    <= 3'd4;
                     prefix      <= 3'd0;
                     trim_code   <= 3'd4;
                 end else begin
-                    trim_code  <= 3'((chosen_sum + 4'd1) >> 1);
+                    // the kept pair, confirmed with its own offset code
+                    found_a     <= kept_a;
+                    found_b     <= kept_b;
+                    offset_code <= kept_code;
+                    side        <= SEARCH_A;
+                    trim_code   <= confirm_code(kept_a);
+                    period      <= CONFIRM;
+                end
+
+                CONFIRM: if (side == SEARCH_A) begin
+                    found_a   <= confirmed;
+                    side      <= SEARCH_B;
+                    trim_code <= confirm_code(found_b);
+                end else begin
+                    found_b    <= confirmed;
+                    trim_code  <= 3'((confirmed_sum + 4'd1) >> 1);
                     calibrated <= 1'b1;
                     period     <= CONVERT;
                 end

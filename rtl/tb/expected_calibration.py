@@ -12,7 +12,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 from model.calibration import Array, calibrate_array, ideal_comparator  # noqa: E402
 
 UNITS_PER_LSB = 1600
-OFFSET_STEP_TRIM = 4
 
 
 def units(value) -> int:
@@ -34,38 +33,26 @@ CASES = (
     + [("5.0", "0.5"), ("2.0", "0.5"), ("3.0", "0.2"), ("3.0", "7.3"), ("2.0", "7.9"),
        ("3.5", "12.0"), ("3.5", "-7.6"), ("3.5", "-0.7"), ("2.0", "0.9"),
        ("3.0", "0.4"), ("4.5", "-1.3"), ("2.5", "0.65")]
+    # the offset step's range, both ways, to 10.5 LSB
+    + [(Fraction(half, 2), Fraction(step, 4)) for half in (4, 6, 8, 10) for step in range(-42, 43)]
 )
-
-
-class RecordingArray(Array):
-    """The model's array; each trial starts a period at the trim code the model asks for."""
-
-    def __init__(self, *weights):
-        super().__init__(*weights)
-        self.periods = [[OFFSET_STEP_TRIM]]
-
-    def seen_a(self, n, offset_code):
-        self.periods.append([n])
-        return super().seen_a(n, offset_code)
-
-    def seen_b(self, n, offset_code):
-        self.periods.append([n])
-        return super().seen_b(n, offset_code)
 
 
 def expected(carry_base: int, carry_slope: int, offset: int):
     """The model's calibration of one bench case, with each period's trim and comparator inputs."""
     errors = [Fraction(carry_base + carry_slope * n, UNITS_PER_LSB) for n in range(8)]
-    array = RecordingArray.ideal(errors)
-
-    def decide(difference):
-        array.periods[-1].append(units(difference))
-        return ideal_comparator(difference)
-
-    result = calibrate_array(array, Fraction(offset, UNITS_PER_LSB), decide)
-    if len(array.periods) != result.measurements:
-        raise RuntimeError(f"{len(array.periods)} periods recorded, the model counts {result.measurements}")
-    return result, array.periods
+    asks = []
+    result = calibrate_array(Array.ideal(errors), Fraction(offset, UNITS_PER_LSB), ideal_comparator, asks)
+    periods = []
+    for ask in asks:
+        if ask.period == len(periods):
+            periods.append([ask.trim])
+        if ask.period != len(periods) - 1 or ask.trim != periods[-1][0]:
+            raise RuntimeError(f"the model's measurements are out of order at period {ask.period}")
+        periods[-1] += [units(ask.seen + Fraction(offset, UNITS_PER_LSB))] * ask.votes
+    if len(periods) != result.measurements:
+        raise RuntimeError(f"{len(periods)} periods recorded, the model counts {result.measurements}")
+    return result, periods
 
 
 def case_text(carry_base: int, carry_slope: int, offset: int) -> str:
@@ -75,6 +62,7 @@ def case_text(carry_base: int, carry_slope: int, offset: int) -> str:
              f"offset_code {result.offset_code}",
              "first_pair %d %d" % result.first_pair,
              f"second_pair {second}",
+             "confirmed_pair %d %d" % result.confirmed_pair,
              f"trim {result.trim}",
              f"measurements {result.measurements}"]
     lines += ["period " + " ".join(str(value) for value in period) for period in periods]

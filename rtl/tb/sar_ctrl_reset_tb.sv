@@ -9,13 +9,16 @@ module sar_ctrl_reset_tb;
     localparam int DECIDE = 10;
     localparam logic [2:0] OVERRIDE_CODE = 3'd5;
 
-    // measurements after a release without override: offset step, A, B, then the second pair
+    // measurements after a release without override: offset step, A, B, the second pair, then
+    // the confirmation of A and of B
     localparam int OFFSET_STEP = 0;
     localparam int SEARCH_A = 1;
     localparam int SEARCH_B = 4;
     localparam int SECOND_A = 7;
     localparam int SECOND_B = 10;
-    localparam int CONVERSION = 13;
+    localparam int CONFIRM_A = 13;
+    localparam int CONFIRM_B = 14;
+    localparam int CONVERSION = 15;
 
     logic       clk = 1'b1;
     logic       rst_n;
@@ -127,7 +130,7 @@ module sar_ctrl_reset_tb;
     typedef enum {TRACKING, DELAYING, DECIDING, DECIDED, FINISHED} point_t;
 
     // trim under test in each measurement when every decision is 1
-    logic [2:0] search_trim [13] = '{4, 4, 6, 7, 4, 2, 1, 4, 6, 7, 4, 2, 1};
+    logic [2:0] search_trim [15] = '{4, 4, 6, 7, 4, 2, 1, 4, 6, 7, 4, 2, 1, 7, 1};
 
     // the cycle-th event of a point in the given period after the last release
     task automatic reach(input int measurement, input point_t point, input int cycle);
@@ -212,13 +215,14 @@ module sar_ctrl_reset_tb;
         calibration_case("A-search, delay before its first decision", SEARCH_A + 2, DELAYING, 2, 300, 1'b0);
         calibration_case("A-search, second decision pending", SEARCH_A + 1, DECIDING, 2, 700, 1'b1);
         calibration_case("A-search, just decided", SEARCH_A, DECIDED, 1, 30, 1'b0);
-        calibration_case("A-search, after its third decision", SEARCH_A + 2, FINISHED, 3, 300, 1'b1);
+        calibration_case("A-search, fifth decision pending", SEARCH_A + 1, DECIDING, 5, 30, 1'b0);
+        calibration_case("A-search, after its ninth decision", SEARCH_A + 2, FINISHED, 9, 300, 1'b1);
 
         calibration_case("B-search, tracking", SEARCH_B, TRACKING, 0, 30, 1'b0);
         calibration_case("B-search, flip delay", SEARCH_B, DELAYING, 1, 700, 1'b1);
         calibration_case("B-search, first decision pending", SEARCH_B + 1, DECIDING, 1, 300, 1'b0);
         calibration_case("B-search, delay between decisions", SEARCH_B + 2, DELAYING, 3, 30, 1'b1);
-        calibration_case("B-search, after its third decision", SEARCH_B + 1, FINISHED, 3, 2500, 1'b0);
+        calibration_case("B-search, after its ninth decision", SEARCH_B + 1, FINISHED, 9, 2500, 1'b0);
 
         calibration_case("second A-search, tracking", SECOND_A + 1, TRACKING, 0, 300, 1'b1);
         calibration_case("second A-search, flip delay", SECOND_A, DELAYING, 1, 30, 1'b0);
@@ -228,7 +232,16 @@ module sar_ctrl_reset_tb;
         calibration_case("second B-search, tracking", SECOND_B + 2, TRACKING, 0, 30, 1'b1);
         calibration_case("second B-search, flip delay", SECOND_B + 1, DELAYING, 1, 300, 1'b0);
         calibration_case("second B-search, second decision pending", SECOND_B, DECIDING, 2, 30, 1'b1);
-        calibration_case("second B-search, after its third decision", SECOND_B + 2, FINISHED, 3, 1700, 1'b0);
+        calibration_case("second B-search, eighth delay", SECOND_B + 1, DELAYING, 8, 300, 1'b1);
+        calibration_case("second B-search, after its ninth decision", SECOND_B + 2, FINISHED, 9, 1700, 1'b0);
+
+        calibration_case("A confirmation, tracking", CONFIRM_A, TRACKING, 0, 30, 1'b0);
+        calibration_case("A confirmation, flip delay", CONFIRM_A, DELAYING, 1, 300, 1'b1);
+        calibration_case("A confirmation, sixth decision pending", CONFIRM_A, DECIDING, 6, 700, 1'b0);
+        calibration_case("A confirmation, after its ninth decision", CONFIRM_A, FINISHED, 9, 30, 1'b1);
+        calibration_case("B confirmation, tracking", CONFIRM_B, TRACKING, 0, 300, 1'b1);
+        calibration_case("B confirmation, third decision just made", CONFIRM_B, DECIDED, 3, 30, 1'b0);
+        calibration_case("B confirmation, after its ninth decision", CONFIRM_B, FINISHED, 9, 2500, 1'b0);
 
         conversion_case("conversion, tracking", TRACKING, 0, 300, 1'b0);
         conversion_case("conversion, first delay", DELAYING, 1, 30, 1'b1);

@@ -131,7 +131,7 @@ struct CalibrationPlan {
     std::vector<int> trims;
     std::vector<std::vector<int64_t>> differences;
     int offset_code = 0;
-    int first_a = 0, first_b = 0, second_a = -1, second_b = -1;
+    int first_a = 0, first_b = 0, second_a = -1, second_b = -1, confirmed_a = 0, confirmed_b = 0;
     int trim = 0;
     bool used = false;
 };
@@ -204,6 +204,9 @@ bool read_expected(const char *path) {
         } else {
             return garbled("second_pair A B or second_pair none");
         }
+        if (!next("confirmed_pair", 2)) return garbled("confirmed_pair A B");
+        plan.confirmed_a = static_cast<int>(numbers[0]);
+        plan.confirmed_b = static_cast<int>(numbers[1]);
         if (!next("trim", 1)) return garbled("trim N");
         plan.trim = static_cast<int>(numbers[0]);
         if (!next("measurements", 1) || numbers[0] < 1) return garbled("measurements COUNT");
@@ -391,8 +394,9 @@ class Bench {
         dn_sampled_ = top_->dn;
         periods.push_back(period);
 
-        // units held down while tracking and released at the flip raise the sub plate above vref
-        tally.check((dp_sampled_ & 0x1f) <= 8 && (dn_sampled_ & 0x1f) <= 8, "sub plate rise within 8 units",
+        // units held down while tracking and released at the flip raise the sub plate above vref:
+        // eleven keep it under a 1.62 V supply
+        tally.check((dp_sampled_ & 0x1f) <= 11 && (dn_sampled_ & 0x1f) <= 11, "sub plate rise within 11 units",
                     "at %" PRId64 " ns dp %03x dn %03x", now / kNs, dp_sampled_, dn_sampled_);
     }
 
@@ -522,6 +526,7 @@ std::vector<const Period *> calibration_periods(const Bench &bench, int64_t rele
 }
 
 double worst_abs_error = 0;
+double worst_abs_error_wide = 0;
 
 // a whole calibration from a release, against the reference
 void check_calibration(const Bench &bench, int64_t release, int64_t offset, const std::string &label,
@@ -562,6 +567,7 @@ void check_calibration(const Bench &bench, int64_t release, int64_t offset, cons
 
     double error = std::fabs(double(bench.array.carry(bench.outputs().trim)) / kLsb);
     if (in_figure) worst_abs_error = std::max(worst_abs_error, error);
+    if (std::abs(offset) > lsb(1.5)) worst_abs_error_wide = std::max(worst_abs_error_wide, error);
     tally.check(error <= 0.5, "trimmed carry error", "%s: |E(%d)| is %.3f LSB", label.c_str(), bench.outputs().trim,
                 error);
 }
@@ -806,6 +812,24 @@ void test_calibration_sweep() {
     }
 }
 
+// the offset step's range: offsets to 10.5 LSB both ways, a quarter LSB apart
+void test_offset_range() {
+    tally.begin("offset range");
+    for (int half = 4; half <= 10; half += 2) {
+        double ideal = half / 2.0;
+        for (int step = -42; step <= 42; ++step) {
+            Bench bench;
+            bench.array = carry_line(ideal);
+            bench.offset = step * lsb(0.25);
+            int64_t release = power_up(bench, false, 0);
+            char label[64];
+            std::snprintf(label, sizeof label, "n* %.1f, o %+.2f LSB", ideal, step * 0.25);
+            tally.check(bench.run_until_cal_done(release + 17 * kPeriod), "cal_done", "%s: never rose", label);
+            check_calibration(bench, release, bench.offset, label);
+        }
+    }
+}
+
 void named_calibration(const std::string &name, double ideal, double offset, bool in_figure = true,
                        std::function<bool(const Period &, int)> upset = nullptr) {
     tally.begin(name);
@@ -819,10 +843,11 @@ void named_calibration(const std::string &name, double ideal, double offset, boo
     const CalibrationPlan *expected_plan = expected_calibration(bench.array, bench.offset);
     if (!expected_plan) return;
     const CalibrationPlan &plan = *expected_plan;
-    std::printf("%s: n* %.1f, o %+.2f LSB, r %d, pairs %d/%d %d/%d, trim %d (reference %d), E %+.3f LSB, cal_done "
-                "after %.2f periods\n",
+    std::printf("%s: n* %.1f, o %+.2f LSB, r %d, pairs %d/%d %d/%d, confirmed %d/%d, trim %d (reference %d), "
+                "E %+.3f LSB, cal_done after %.2f periods\n",
                 name.c_str(), ideal, offset, plan.offset_code, plan.first_a, plan.first_b, plan.second_a,
-                plan.second_b, bench.outputs().trim, plan.trim, double(bench.array.carry(bench.outputs().trim)) / kLsb,
+                plan.second_b, plan.confirmed_a, plan.confirmed_b, bench.outputs().trim, plan.trim,
+                double(bench.array.carry(bench.outputs().trim)) / kLsb,
                 double(bench.cal_done_rise - release) / kPeriod);
 }
 
@@ -837,36 +862,52 @@ void test_named_cases() {
     named_calibration("v 0.5 at n* 2", 2.0, 0.5);
     named_calibration("no second pair, n* 3", 3.0, 0.2);
 
-    named_calibration("large offset, r 7, n* 3", 3.0, 7.3, false);
-    named_calibration("large offset, r 7, v 0.9, n* 2", 2.0, 7.9, false);
+    named_calibration("large offset, r 7, n* 3", 3.0, 7.3);
+    named_calibration("large offset, r 7, v 0.9, n* 2", 2.0, 7.9);
     named_calibration("offset beyond the clamp, +12 LSB", 3.5, 12.0, false);
-    named_calibration("offset beyond the clamp, -7.6 LSB", 3.5, -7.6, false);
+    named_calibration("offset -7.6 LSB", 3.5, -7.6);
+    for (double ideal : {2.0, 3.0, 4.0, 5.0})
+        for (double offset : {-10.5, -10.25, -10.0, -9.5, 9.5, 10.0, 10.25, 10.5}) {
+            char name[64];
+            std::snprintf(name, sizeof name, "offset %+.2f LSB, n* %.1f", offset, ideal);
+            named_calibration(name, ideal, offset);
+        }
 
-    // one wrong decision in every trial, in turn first, second and third, is outvoted
-    named_calibration("majority of three, n* 3.5", 3.5, -0.7, true, [](const Period &period, int index) {
-        return period.measurement >= 1 && index == period.measurement % 3;
+    // four wrong votes of nine in every trial, in turn at every place, are outvoted, at
+    // confirmation too
+    named_calibration("majority of nine, n* 3.5", 3.5, -0.7, true, [](const Period &period, int index) {
+        return period.measurement >= 1 && (index + period.measurement) % 9 < 4;
     });
-    named_calibration("majority of three, n* 2", 2.0, 0.9, true, [](const Period &period, int index) {
-        return period.measurement >= 1 && index == (period.measurement + 1) % 3;
+    named_calibration("majority of nine, n* 2", 2.0, 0.9, true, [](const Period &period, int index) {
+        return period.measurement >= 1 && (index + 2 * period.measurement) % 9 >= 5;
     });
 }
 
-// the comparator is forced to give chosen search results, to reach every branch of the pair choice
-void forced_choice(const std::string &name, std::vector<int> results, int expected) {
+// the comparator is forced to give chosen search results, to reach every branch of the pair
+// choice; the confirmation then agrees with the kept pair, or overturns the chosen searches
+void forced_choice(const std::string &name, std::vector<int> results, std::pair<int, int> kept, int expected,
+                   std::pair<bool, bool> overturn = {false, false}) {
     tally.begin(name);
     Bench bench;
-    bench.forced = [results](const Period &period) {
+    bench.forced = [results, kept, overturn](const Period &period) {
         if (period.measurement < 1) return -1;
         int trial = period.measurement - 1;
         size_t search = static_cast<size_t>(trial / 3);
-        if (search >= results.size()) return -1;
-        bool keep = (results[search] & (4 >> (trial % 3))) != 0;
-        return search % 2 == 0 ? int(keep) : int(!keep);
+        if (search < results.size()) {
+            bool keep = (results[search] & (4 >> (trial % 3))) != 0;
+            return search % 2 == 0 ? int(keep) : int(!keep);
+        }
+        size_t confirm = static_cast<size_t>(trial) - 3 * results.size();
+        if (confirm > 1) return -1;
+        int result = confirm == 0 ? kept.first : kept.second;
+        int code = result == 0 ? 1 : (result == 7 || result % 2 == 0) ? result : result + 1;
+        bool keep = (code == result) != (confirm == 0 ? overturn.first : overturn.second);
+        return confirm == 0 ? int(keep) : int(!keep);
     };
     int64_t release = power_up(bench, false, 0);
     bench.run_until_cal_done(release + 17 * kPeriod);
     int measurements = static_cast<int>(calibration_periods(bench, release).size());
-    int expected_measurements = 1 + 3 * static_cast<int>(results.size());
+    int expected_measurements = 1 + 3 * static_cast<int>(results.size()) + 2;
     tally.check(measurements == expected_measurements, "measurement periods", "%d, expected %d", measurements,
                 expected_measurements);
     tally.check(bench.outputs().cal_done && bench.outputs().trim == expected, "trim choice", "cal_done %d, trim %d, expected %d",
@@ -874,15 +915,21 @@ void forced_choice(const std::string &name, std::vector<int> results, int expect
 }
 
 void test_forced_choices() {
-    forced_choice("pair off the ends, no second pair", {4, 2}, 3);
-    forced_choice("first pair spread 4, second tighter", {6, 2, 2, 3}, 3);
-    forced_choice("equal spread off the ends keeps the first", {5, 1, 2, 6}, 3);
-    forced_choice("equal spread at the ends keeps the first", {7, 3, 0, 4}, 5);
-    forced_choice("second pair at an end keeps the first", {6, 2, 0, 6}, 4);
-    forced_choice("first pair at an end takes the second", {7, 2, 4, 3}, 4);
-    forced_choice("both at the ends, second tighter", {4, 0, 0, 3}, 2);
-    forced_choice("both at the ends, first tighter", {0, 0, 0, 3}, 0);
-    forced_choice("second pair wider, both off the ends", {5, 1, 1, 6}, 3);
+    forced_choice("pair off the ends, no second pair", {4, 2}, {4, 2}, 3);
+    forced_choice("first pair spread 4, second tighter", {6, 2, 2, 3}, {2, 3}, 3);
+    forced_choice("equal spread off the ends keeps the first", {5, 1, 2, 6}, {5, 1}, 3);
+    forced_choice("equal spread at the ends keeps the first", {7, 3, 0, 4}, {7, 3}, 5);
+    forced_choice("second pair at an end keeps the first", {6, 2, 0, 6}, {6, 2}, 4);
+    forced_choice("first pair at an end takes the second", {7, 2, 4, 3}, {4, 3}, 4);
+    forced_choice("both at the ends, second tighter", {4, 0, 0, 3}, {0, 3}, 2);
+    forced_choice("both at the ends, first tighter", {0, 0, 0, 3}, {0, 0}, 0);
+    forced_choice("second pair wider, both off the ends", {5, 1, 1, 6}, {5, 1}, 3);
+    forced_choice("n_B above n_A by 4", {1, 5, 3, 3}, {3, 3}, 3);
+    // overturned at confirmation: an odd result moves up, an even one down, the ends inward
+    forced_choice("odd results overturned", {3, 1}, {3, 1}, 3, {true, true});
+    forced_choice("even results overturned", {4, 2}, {4, 2}, 2, {true, true});
+    forced_choice("A overturned at 7, B at 0", {7, 0, 7, 0}, {7, 0}, 4, {true, true});
+    forced_choice("only B overturned", {5, 2}, {5, 2}, 3, {false, true});
 }
 
 void test_override() {
@@ -927,6 +974,7 @@ int main(int argc, char **argv) {
     test_slow_corner();
     test_resets();
     test_calibration_sweep();
+    test_offset_range();
     test_named_cases();
     test_forced_choices();
     test_override();
@@ -935,6 +983,7 @@ int main(int argc, char **argv) {
         tally.check(plan.used, "every case checked", "carry %.4f + %.4f n LSB, o %+.4f LSB not run",
                     double(plan.carry_base) / kLsb, double(plan.carry_slope) / kLsb, double(plan.offset) / kLsb);
     std::printf("cal_worst_abs_e_lsb = %.4f\n", worst_abs_error);
+    std::printf("cal_offset_range_worst_abs_e_lsb = %.4f\n", worst_abs_error_wide);
     tally.summary();
     return 0;
 }
