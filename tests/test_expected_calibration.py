@@ -18,30 +18,39 @@ def test_a_value_off_the_unit_grid_fails():
         expected.units(Fraction(1, 3200))
 
 
-# n* 3, o 0.2 LSB: r 0, A sees -(n - 3)/4 + 0.2 and B sees (n - 3)/4 + 0.2
+# n* 3, o 0.2 LSB: r 0, A sees -(n - 3)/4 + 0.2 and B sees (n - 3)/4 + 0.2, nine votes a trial;
+# the confirmation tries A again at 4 (above its odd 3) and B at 2 (its even result)
 def test_one_pair_by_hand():
+    nine = lambda value: " ".join([str(value)] * 9)  # noqa: E731
     assert expected.case_text(-1200, 400, 320) == (
         "case -1200 400 320\n"
         "offset_code 0\n"
         "first_pair 3 2\n"
         "second_pair none\n"
+        "confirmed_pair 3 2\n"
         "trim 3\n"
-        "measurements 7\n"
+        "measurements 9\n"
         "period 4 320 -25280 -12480 -6080 -2880 -1280\n"
-        "period 4 -80 -80 -80\n"
-        "period 2 720 720 720\n"
-        "period 3 320 320 320\n"
-        "period 4 720 720 720\n"
-        "period 2 -80 -80 -80\n"
-        "period 3 320 320 320\n")
+        f"period 4 {nine(-80)}\n"
+        f"period 2 {nine(720)}\n"
+        f"period 3 {nine(320)}\n"
+        f"period 4 {nine(720)}\n"
+        f"period 2 {nine(-80)}\n"
+        f"period 3 {nine(320)}\n"
+        f"period 4 {nine(-80)}\n"
+        f"period 2 {nine(-80)}\n")
 
 
-# n* 1.5, o -1.45 LSB: B never keeps a bit, so the pair runs again with r -1
+# n* 1.5, o -1.45 LSB: r -2, v 0.55; B never keeps a bit, so the pair runs again with r -1, which
+# ends at code 0 as well and is no tighter; the first pair is confirmed with r -2
 def test_second_pair_by_hand():
     lines = expected.case_text(-600, 400, -2320).splitlines()
-    assert lines[1:6] == ["offset_code -2", "first_pair 3 0", "second_pair 0 3", "trim 2", "measurements 13"]
-    assert lines[6 + 7] == "period 4 -1720 -1720 -1720"
-    assert lines[6 + 10] == "period 4 280 280 280"
+    assert lines[1:7] == ["offset_code -2", "first_pair 3 0", "second_pair 0 3", "confirmed_pair 3 0", "trim 2",
+                          "measurements 15"]
+    assert lines[7 + 7] == "period 4 " + " ".join(["-1720"] * 9)
+    assert lines[7 + 10] == "period 4 " + " ".join(["280"] * 9)
+    assert lines[7 + 13] == "period 4 " + " ".join(["-120"] * 9)
+    assert lines[7 + 14] == "period 1 " + " ".join(["680"] * 9)
 
 
 def test_file_holds_every_case_once(tmp_path):
