@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Carry bench: bit weights of the cdac at every trim code, then the trim the calibration picks."""
+"""Carry bench: bit weights of the cdac at every trim code, then the trim codes that the controller's
+calibration rule picks under this corner's comparator noise, and the carry steps they leave."""
 import os
 import pathlib
 import subprocess
@@ -18,6 +19,9 @@ SETTLE = 90e-9
 CODES = range(8)
 WARM_UP = 2
 OFFSETS_LSB = np.round(np.arange(-1.45, 1.451, 0.1), 2)
+# seeded calibrations under noise at each offset of the sweep
+CALIBRATIONS = 1000
+SEED = 1
 
 
 def pwl(points):
@@ -129,6 +133,75 @@ def weights(time, columns, vref):
     return np.array(result_p), np.array(result_n), (max(lag) if lag else 0.0)
 
 
+def calibration_noise(comparator, weights_p, weights_n, vcm, lsb):
+    """The comparator's rms noise in LSB at the common mode of the calibration's trials: at code 4
+    one side's main LSB and the other side's sub-DAC are down (the model's calibration_common)."""
+    common = vcm - (weights_p[4][3] + np.sum(weights_n[4][4:])) / 2
+    return float(comparator.noise_at(common)) / lsb, float(common)
+
+
+class Noise:
+    """Gaussian comparator noise of sigma LSB from a seeded generator, drawn a block at a time."""
+
+    def __init__(self, sigma, seed, block=65536):
+        if not sigma > 0:
+            raise ValueError(f"comparator noise must be positive, got {sigma}")
+        self.sigma, self.block = sigma, block
+        self.rng = np.random.default_rng(seed)
+        self.draws, self.used = self.rng.standard_normal(block), 0
+
+    def decide(self, difference):
+        if self.used == self.block:
+            self.draws, self.used = self.rng.standard_normal(self.block), 0
+        value = difference + self.sigma * self.draws[self.used]
+        self.used += 1
+        return value >= 0
+
+
+def noisy_picks(array, sigma, offsets=OFFSETS_LSB, calibrations=CALIBRATIONS, seed=SEED):
+    """Trim code of every seeded calibration under noise, [offset][calibration], and the most
+    measurement periods any took."""
+    picks, longest = [], 0
+    for index, offset in enumerate(offsets):
+        noise = Noise(sigma, (seed, index))
+        row = []
+        for _ in range(calibrations):
+            result = calibration.calibrate_array(array, float(offset), noise.decide)
+            row.append(result.trim)
+            longest = max(longest, result.measurements)
+        picks.append(row)
+    return np.array(picks), longest
+
+
+def worst_steps(steps, picks):
+    """Smallest and largest carry step over the codes picked; steps[code] holds a code's 30 steps."""
+    codes = sorted(set(int(code) for code in np.ravel(picks)))
+    if not codes:
+        raise ValueError("no calibration picked a code")
+    return (min(float(np.min(steps[code])) for code in codes),
+            max(float(np.max(steps[code])) for code in codes))
+
+
+def failing_codes(steps, low=0.5, high=1.5):
+    return {code for code in steps if np.min(steps[code]) < low or np.max(steps[code]) > high}
+
+
+def expected_failures(array, sigma, failing, offsets=OFFSETS_LSB, calibrations=CALIBRATIONS):
+    """Calibrations of the sweep expected on a failing code, from the rule's exact probabilities."""
+    total = 0.0
+    for offset in offsets:
+        found = calibration.trim_probabilities(array, float(offset), sigma)
+        total += calibrations * (sum(p for code, p in found.items() if code in failing) + found.get(None, 0.0))
+    return total
+
+
+def comparator_run(folder, lsb):
+    """The comparator's own bench at this corner and sample, for its noise along the common mode."""
+    from benches import model as model_bench  # the model bench imports this file
+    log = model_bench.simulate(folder, "comparator", model_bench.block_deck("comparator"))
+    return model_bench.comparator_block(log, lsb)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
@@ -146,24 +219,35 @@ def main():
         widths, lsb[code] = sar.code_widths(weights_p[code], weights_n[code])
         steps[code] = sar.carry_steps(widths)
     mean_steps = np.array([np.mean(steps[code]) for code in CODES])
+    ideal = float(np.interp(1.0, mean_steps, np.arange(8)))
 
+    comparator = comparator_run(folder, 2 * vref / 1024)
+    sigma, common = calibration_noise(comparator, weights_p, weights_n, vcm, lsb[4])
     array = converter.array_in_lsb(np.stack([weights_p, weights_n], axis=1), steps_per_lsb=256)
-    chosen, worst_min, worst_max = [], np.inf, -np.inf
-    for offset in OFFSETS_LSB:
-        code = calibration.calibrate_array(array, float(offset)).trim
-        chosen.append(code)
-        worst_min = min(worst_min, float(np.min(steps[code])))
-        worst_max = max(worst_max, float(np.max(steps[code])))
+    picks, longest = noisy_picks(array, sigma)
+    worst_min, worst_max = worst_steps(steps, picks)
+    errors = np.abs(picks - ideal)
+    failing = failing_codes(steps)
 
     per_code = np.diff(mean_steps)
     for code in CODES:
         print(f"mean_step_code{code}_lsb = {mean_steps[code]:.4f}")
     print(f"trim_step_lsb = {np.mean(per_code):.4f}")
-    print(f"ideal_code = {np.interp(1.0, mean_steps, np.arange(8)):.3f}")
+    print(f"ideal_code = {ideal:.3f}")
+    print(f"calibration_noise_lsb = {sigma:.4f}")
+    print(f"calibration_cm_v = {common:.4f}")
+    print(f"calibrations = {picks.size}")
     print(f"step_min_lsb = {worst_min:.4f}")
     print(f"step_max_lsb = {worst_max:.4f}")
-    print(f"trim_codes_picked = {min(chosen)}")
-    print(f"trim_codes_picked_max = {max(chosen)}")
+    print(f"trim_error_max_codes = {np.max(errors):.3f}")
+    print(f"trim_error_mean_codes = {np.mean(errors):.3f}")
+    print(f"trim_codes_picked = {int(np.min(picks))}")
+    print(f"trim_codes_picked_max = {int(np.max(picks))}")
+    for code in CODES:
+        print(f"picks_code{code} = {int(np.count_nonzero(picks == code))}")
+    print(f"failing_codes = {len(failing)}")
+    print(f"expected_failures = {expected_failures(array, sigma, failing):.3g}")
+    print(f"cal_measurements_max = {longest}")
     print(f"trim_node_lag_mv = {lag * 1e3:.3f}")
     print(f"lsb_uv = {np.mean(list(lsb.values())) * 1e6:.2f}")
 
