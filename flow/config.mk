@@ -12,10 +12,13 @@ export SDC_FILE = $(ROOT)/flow/sar_ctrl.sdc
 # the flow drops SDC_FILE before the tree is built, so the hook reads it under this name
 export CONTROLLER_SDC = $(ROOT)/flow/sar_ctrl.sdc
 
-# repaired at both ends of the library rather than at typical alone
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# repaired at both ends of the library, each end hot and cold: at 1.6 V the slow cells are
+# slower at -40 C than at 100 C
+export CORNERS = slow_cold slow_hot fast_cold fast_hot
+export SLOW_COLD_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_COLD_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 

@@ -53,14 +53,21 @@ def corner_slacks(report):
     return slacks["max"], slacks["min"]
 
 
-def worst_slacks(reports):
-    if not reports:
+def worst_slacks(reports, corners):
+    """Worst setup and hold over the named corners; reports maps each corner to its session."""
+    if not corners:
         raise ReportError("no corner was timed")
-    pairs = [corner_slacks(report) for report in reports]
-    return min(setup for setup, _ in pairs), min(hold for _, hold in pairs)
+    missing = [corner for corner in corners if corner not in reports]
+    if missing:
+        raise ReportError(f"no timing report for corner {', '.join(missing)}")
+    unknown = [corner for corner in reports if corner not in corners]
+    if unknown:
+        raise ReportError(f"a timing report for corner {', '.join(unknown)}, which the flow does not time")
+    pairs = {corner: corner_slacks(reports[corner]) for corner in corners}
+    return min(setup for setup, _ in pairs.values()), min(hold for _, hold in pairs.values()), pairs
 
 
-def total_power_uw(final_report, corners=("slow", "fast")):
+def total_power_uw(final_report, corners):
     # report_power of each corner, in watts; the larger is taken
     heading = final_report.rfind("report_power\n")
     if heading < 0:
@@ -92,16 +99,34 @@ def read(path):
         raise ReportError(f"cannot read {path}: {error.strerror}") from None
 
 
-def figures(drc, route_log, final, timing):
+def timing_paths(items):
+    """CORNER=PATH arguments as a mapping; a corner named twice fails."""
+    paths = {}
+    for item in items:
+        corner, separator, path = item.partition("=")
+        if not separator or not corner or not path:
+            raise ReportError(f"timing report '{item}' is not given as CORNER=PATH")
+        if corner in paths:
+            raise ReportError(f"corner {corner} has two timing reports")
+        paths[corner] = path
+    return paths
+
+
+def figures(drc, route_log, final, timing, corners):
     violations = route_violations(read(drc), read(route_log))
-    setup, hold = worst_slacks([read(path) for path in timing])
-    power = total_power_uw(read(final))
-    return {
+    reports = {corner: read(path) for corner, path in timing_paths(timing).items()}
+    setup, hold, pairs = worst_slacks(reports, corners)
+    power = total_power_uw(read(final), corners)
+    values = {
         "route_violations": violations,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
         "power_uw": power,
     }
+    for corner, (corner_setup, corner_hold) in pairs.items():
+        values[f"setup_slack_{corner}_ns"] = corner_setup
+        values[f"hold_slack_{corner}_ns"] = corner_hold
+    return values
 
 
 def main():
@@ -109,17 +134,18 @@ def main():
     parser.add_argument("--drc", required=True)
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--final", required=True)
+    parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--timing", nargs="+", required=True)
     arguments = parser.parse_args()
     try:
-        values = figures(arguments.drc, arguments.route_log, arguments.final, arguments.timing)
+        values = figures(arguments.drc, arguments.route_log, arguments.final, arguments.timing, arguments.corners)
     except ReportError as error:
         print(f"flow reports: {error}", file=sys.stderr)
         return 1
-    print(f"route_violations = {values['route_violations']}")
-    print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
-    print(f"power_uw = {values['power_uw']:.1f}")
+    print(f"route_violations = {values.pop('route_violations')}")
+    print(f"power_uw = {values.pop('power_uw'):.1f}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -24,11 +24,15 @@ if ! MAKEFLAGS= make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
     exit 1
 fi
 
-# the final report times both corners in one session; each is timed again alone
-for corner in slow fast; do
+# the final report times every corner in one session; each is timed again alone
+corners="slow_cold slow_hot fast_cold fast_hot"
+timing=()
+for corner in $corners; do
     case $corner in
-        slow) liberty=$library/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-        fast) liberty=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+        slow_cold) liberty=$library/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
+        slow_hot) liberty=$library/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+        fast_cold) liberty=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+        fast_hot) liberty=$library/sky130_fd_sc_hd__ff_100C_1v95.lib ;;
     esac
     if ! CORNER_LIBERTY=$liberty RESULTS=$results CONTROLLER_SDC=$root/flow/sar_ctrl.sdc \
             openroad -no_init -no_splash -threads 2 -exit "$root/flow/corner.tcl" \
@@ -36,10 +40,11 @@ for corner in slow fast; do
         tail -n 30 "$work/timing_$corner.rpt" >&2
         exit 1
     fi
+    timing+=("$corner=$work/timing_$corner.rpt")
 done
 
 python3 "$root/flow/reports.py" \
     --drc "$reports/5_route_drc.rpt" --route-log "$logs/5_2_route.log" \
-    --final "$reports/6_finish.rpt" \
-    --timing "$work/timing_slow.rpt" "$work/timing_fast.rpt"
+    --final "$reports/6_finish.rpt" --corners $corners \
+    --timing "${timing[@]}"
 echo "flow took $(( (SECONDS - start) / 60 )) min $(( (SECONDS - start) % 60 )) s in $work" >&2
