@@ -22,6 +22,11 @@ export FAST_HOT_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# a tree for the sample clock and the comparator's strobe only: dly_out clocks two registers,
+# and the tree the flow built for them (a register split and two levels of clkbuf_16, 0.77 ns
+# at ss_n40C_1v60) took a quarter of the 3 ns from a dly_out edge to dly_in
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clk valid}
+
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ROOT)/flow/post_cts.tcl
 

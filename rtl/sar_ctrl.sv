@@ -63,6 +63,9 @@ module sar_ctrl (
     logic        complete;
     logic        flipped;
     logic        delay_toggle;
+    // a copy of the delay toggle feeds dly_in alone, so that the register drives one gate: the
+    // path from a dly_out edge to dly_in fits the 3 ns budget at ss_n40C_1v60
+    logic        delay_copy;
 
     // conversion result, kept across periods
     logic [9:0]  dout_complete;
@@ -124,9 +127,11 @@ module sar_ctrl (
         if (!hold_n) begin
             flipped      <= 1'b0;
             delay_toggle <= 1'b0;
+            delay_copy   <= 1'b0;
         end else begin
             flipped      <= 1'b1;
             delay_toggle <= delay_toggle ^ (flipped | period == CONVERT);
+            delay_copy   <= delay_copy ^ (flipped | period == CONVERT);
         end
     end
 
@@ -142,7 +147,7 @@ module sar_ctrl (
     logic pending;
 
     assign deciding = delay_toggle ^ decision_toggle;
-    assign pending  = ~(delay_toggle ^ request_toggle);
+    assign pending  = ~(delay_copy ^ request_toggle);
     assign cmp_rst  = ~(deciding & active);
 
     // dly_in waits for dly_out low, because the delay cell gives no new edge before its chain has reset
