@@ -27,6 +27,10 @@ export SETUP_SLACK_MARGIN = 0.1
 # at ss_n40C_1v60) took a quarter of the 3 ns from a dly_out edge to dly_in
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {clk valid}
 
+# the platform holds the repair to cells of the same footprint, which left an a221o_1 on a
+# plate output and a dfrtp_1 on dly_in at ss_n40C_1v60; detailed placement follows the repair
+override export MATCH_CELL_FOOTPRINT = 0
+
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ROOT)/flow/post_cts.tcl
 
