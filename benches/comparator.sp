@@ -148,8 +148,10 @@ foreach cm 0.75 0.15 0.1 0.45 0.8
 end
 let offset_mv = $trips[1]*1000
 let offset_shift_lsb = ($trips[2] - $trips[1])/$lsb
+let offset_shift_abs_lsb = abs(offset_shift_lsb)
 set offset_mv = "$&offset_mv"
 set offset_shift_lsb = "$&offset_shift_lsb"
+set offset_shift_abs_lsb = "$&offset_shift_abs_lsb"
 
 * decision time at half an LSB either side of the trip point
 * integration time and mid-integration level of the preamplifier, for the noise estimate
@@ -302,5 +304,6 @@ echo "noise_lsb = $noise_lsb"
 echo "cin_ff = $cin_ff"
 echo "offset_mv = $offset_mv"
 echo "offset_shift_lsb = $offset_shift_lsb"
+echo "offset_shift_abs_lsb = $offset_shift_abs_lsb"
 .endc
 .end
