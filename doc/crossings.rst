@@ -159,65 +159,87 @@ the resistor ramp, fast, -40 C, 1.98 V gave 17.4 ns.
 Comparator
 ----------
 
-Bench ``comparator``, rerun after VALID was held back behind the outputs (``valid_lead_ns``).
+Bench ``comparator`` with the redesigned latch (nfet_01v8_lvt 8/0.15 um input devices, 3/1 um
+tail), from ``sweeps/crossings.sh comparator droop`` on 25 December 2026: the nominal comparator
+and the eight fixed mismatch seeds at each crossing (the seeds' worst decision and worst offset
+change from CM 0.75 to 0.15 V).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - decide_ns
+     - decide_ns, 8 seeds
      - valid_lead_ns
      - noise_lsb
      - energy_pj
      - residue_lsb
      - cin_ff
+     - offset change, 8 seeds (LSB)
    * - ss_cold, vdd=1.98
-     - 4.00
+     - 3.42
+     - 3.44
      - 1.72
-     - 0.115
-     - 0.557
+     - 0.120
+     - 0.680
      - 0.00001
      - 7.19
+     - 0.091
    * - ff_hot, vdd=1.62
-     - 4.85
+     - 4.16
+     - 4.21
      - 2.47
-     - 0.210
-     - 0.445
-     - 0.00008
+     - 0.236
+     - 0.544
+     - 0.00007
      - 7.82
+     - 0.078
    * - ff_hot, temp=-40
-     - 3.05
+     - 2.63
+     - 2.65
      - 1.40
-     - 0.134
-     - 0.573
-     - 0.00001
+     - 0.149
+     - 0.712
+     - 0.00002
      - 7.86
+     - 0.065
    * - ss_cold_passives_low
-     - 14.10
+     - 13.42
+     - 13.84
      - 3.22
-     - 0.103
-     - 0.330
-     - 0.00024
+     - 0.104
+     - 0.406
+     - 0.00006
      - 7.64
+     - 0.065
    * - ff_hot_passives_high
-     - 3.14
+     - 2.74
+     - 2.76
      - 1.70
-     - 0.221
-     - 0.756
-     - 0.00003
+     - 0.254
+     - 0.908
+     - 0.00002
      - 7.48
+     - 0.104
 
-Two crossings miss rows, both at 125 C with fast transistors. ``cmp_noise_hot`` reads 0.210 LSB
-at 1.62 V and 0.221 LSB with high passives, against 0.19; it is the miss already pending at
-ff_hot (0.221 LSB). ``cmp_energy`` reads 0.756 pJ with high passives against 0.6 pJ, a row
-that the project judges at tt only; ff_hot itself reads 0.754 pJ. The decision at slow,
--40 C, 1.62 V with low passives takes 14.1 ns of its 15 ns, as at ss_cold, and VALID trails
-the outputs by 1.40 ns or more everywhere.
+The offset change along the common mode (``cmp_offset_shift``, 0.3 LSB) and the decision
+(15 ns) hold at every crossing with the seeds; the slowest decision is 13.84 ns at slow, -40 C,
+1.62 V with low passives, as at ss_cold. Two rows miss, as at the named corners:
+``cmp_noise_hot`` reads 0.236 LSB at fast, 125 C, 1.62 V and 0.254 LSB with high passives,
+against 0.19 (pending, out of reach at ff_hot with 0.254 LSB), and ``cmp_energy``, a budget that
+the project judges at tt only, reads 0.680 to 0.908 pJ at the 1.98 V crossings against 0.6 pJ.
+VALID trails the outputs by 1.40 ns or more everywhere. Because ``valid_lead_fast_cold`` carries
+``at = {temp = -40}``, the run at fast, 125 C, 1.62 V also simulated fast, -40 C, 1.62 V, which
+is not a crossing of the list: there the input capacitance in reset reads 8.26 fF against the
+8 fF budget of ``cmp_input_cap``, and the comparator before the redesign read the same. No row
+judges that case; it stays open for the drawn comparator, whose input capacitance is measured
+on its extraction.
 
 Droop
 -----
 
-Bench ``droop`` (locked row ``droop``, max 0.25 LSB).
+Bench ``droop`` (locked row ``droop``, max 0.25 LSB), from the same run, with the plate drivers
+on VREF.
 
 .. list-table::
    :header-rows: 1
@@ -225,15 +247,16 @@ Bench ``droop`` (locked row ``droop``, max 0.25 LSB).
    * - Crossing
      - droop_lsb
    * - ss_cold, vdd=1.98
-     - 0.0019
+     - 0.0006
    * - ff_hot, vdd=1.62
-     - 0.0008
+     - 0.0003
    * - ff_hot, temp=-40
-     - 0.0021
+     - 0.0007
    * - ss_cold_passives_low
-     - 0.0017
+     - 0.0009
    * - ff_hot_passives_high
-     - 0.0018
+     - 0.0002
+
 
 Bridge array
 ------------

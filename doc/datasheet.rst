@@ -19,11 +19,14 @@ Conversion
 
 Calibration after reset
    When RST_N rises with TRIM_OVR low, the controller spends one CLK period measuring the
-   comparator offset with the sub array, then runs a three-step search of the trim code twice,
-   once from each side, so that the offset cancels. When a search ends at code 0 or 7, or the
-   two differ by 4 or more, the pair runs again one sub unit higher. TRIM is the rounded mean of
-   the pair kept. CAL_DONE rises after 8 CLK periods, or 14 with the second pair. The inputs
-   must be held at the common mode until then.
+   comparator offset with the sub array (held to ±10 LSB), then runs a three-step search of the
+   trim code twice, once from each side, so that the offset cancels. Each trial takes the
+   majority of nine decisions. When a search ends at code 0 or 7, or the two differ by 4 or
+   more, the pair runs again one sub unit of offset further, toward the side that the first
+   pair's spread shows. Each search of the pair kept is then confirmed in one more period: the
+   code that its result rests on is tried again with nine decisions, and six against overturn
+   it. TRIM is the rounded mean of the confirmed pair. CAL_DONE rises after 10 CLK periods, or
+   16 with the second pair. The inputs must be held at the common mode until then.
 
 Trim override
    With TRIM_OVR high at the release of RST_N the controller loads TRIM_IN[2:0] and raises
@@ -449,7 +452,10 @@ error is within the trim's resolution.
 
 The mean carry step against the trim code on the extracted array, from the carry bench at every
 corner and seed (``doc/plot_trim.py``). The range straddles one LSB everywhere, and a code moves
-the step by 0.20 to 0.22 LSB.
+the step by 0.20 to 0.22 LSB, not the quarter LSB that a quarter unit on the sub plate would give
+behind a bridge of one unit: the drawn bridge is 1.07 units, so it passes less of each trim
+unit to the top plate, and the trim nodes that are switched off still carry their residual
+wiring, which the plate sees whatever the code.
 
 .. image:: cdac_layout.png
 

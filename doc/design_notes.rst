@@ -197,6 +197,128 @@ gave only 0.76 ns of lead at fast, -40 C.
 The offset search spanned +-30 mV, and a larger offset read as 30 mV with no warning. It now spans
 +-250 mV in 14 steps (31 uV), and the model bench refuses a trip point at the end of the range.
 
+With the fixed mismatch seeds the comparator's offset moved with the common mode at 125 C: from
+CM 0.75 to 0.15 V it changed by -5.33 to +2.07 LSB over eight seeds at ff_hot and -1.18 to +0.48
+at ss_hot, against at most 0.2 LSB at tt and ss_cold. Without mismatch it is zero by symmetry, so
+no row saw it. A 5 mV gate offset on one device at a time, without mismatch, found the cause: the
+input pair's offset reached the input unchanged at every common mode, the reset devices not at
+all, but the latch input devices' offset reached it 0.22 times at CM 0.75 V and 0.67 times at
+0.15 V. At ff_hot the 2/0.3 um latch input devices started the latch only when DP or DN had
+reached 0.79 V, past the input pair's saturation edge (the common mode plus |Vtp|, about 0.7 V
+at CM 0.15 V), where the preamplifier's gain collapses. The pair's overdrive and leakage on the
+integrating nodes were ruled out. The latch input devices are now nfet_01v8_lvt 8/0.15 um, which
+start the latch with DP at 0.49 V (0.26 and 0.27 times at the two common modes), and the tail is
+3/1 um so that the extra capacitance on DP and DN does not slow the decision at ss_cold, CM 0.8 V
+(13.4 ns; the tail sits 20 mV under VDD when the latch starts, 26 mV before). The change along
+the common mode is at most 0.104 LSB over eight seeds at every corner (project row
+``cmp_offset_shift``). The attempts on the way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch input devices, tail
+     - Result
+   * - nfet_01v8 3/0.15 or 4/0.15, tail 1.5/1
+     - the latch's offset still reached the input 0.18 times more at CM 0.15 V than at 0.75 V
+   * - nfet_01v8 8/0.15, tail 1.5/1
+     - offset held, but the decision at ss_cold, CM 0.8 V took 17.8 ns
+   * - nfet_01v8 8/0.15, tail 4/1
+     - 13.3 ns, but ff_hot seed 5 gave 0.3125 LSB: its latch input devices were drawn 18.8 mV
+       apart (4.3 sigma), and equal thresholds removed the shift
+   * - nfet_01v8_lvt 2.9/0.15, tail 3/1
+     - 13.15 ns, but noise 0.292 LSB at ff_hot and an offset sigma of 6.9 mV
+   * - nfet_01v8_lvt 8/0.15, tail 4/1
+     - 12.3 ns, but noise 0.260 LSB and 0.593 pJ at tt
+   * - nfet_01v8_lvt 8/0.15, tail 3/1 (kept)
+     - 0.104 LSB, 13.4 ns (13.84 with the seeds), 0.585 pJ at tt, noise 0.254 LSB at ff_hot
+
+The kit's nfet_01v8 at l = 0.15 um with a total width of 5 to 7 um, and nfet_01v8_lvt with 3 to
+5 um, have bins whose parameters are out of range at ff, 125 C (a negative mobility and a
+negative Pclm), which stops the simulation; w = 8 um lies outside both.
+
+The latch now starts earlier, so the integration at ff_hot is 0.16 to 0.18 ns instead of 0.32 to
+0.36 ns, and the noise estimate rose to 0.254 LSB at ff_hot (0.183 at ss_hot). This counts as the
+fourth attempt at ``cmp_noise_hot``; with the three above it shows the 0.19 LSB budget out of reach
+while the decision at ss_cold holds, and the row is listed as pending with ``out_of_reach``. The
+energy a decision rose to 0.585 pJ at tt (0.907 at ff_hot), against the 0.6 pJ budget at tt.
+
+Deck runs outside signoff drew other mismatch than the signoff runs until ``SPICE_USERINIT_DIR``
+pointed at a run's spice folder (``ngbehavior=hsa``), which the mechanism study above needed to
+reproduce a seed.
+
+Plate driver
+------------
+
+At slow, -40 C, 1.98 V ten decisions went against the sign of TOPP - TOPN, by up to 0.62 LSB,
+and the model sat 1 LSB from the transistors. The output pfet held its plate with Vsg = VREF and
+its n-well on VDD, while the nfet's gate swung to VDD: at ss_cold the hold resistances were 1199
+and 252 ohm at 1.62 V, 1616 and 207 ohm at 1.98 V. Every stage now runs on VREF with its n-well
+on VREF, a pre-inverter swings the output gates between VSS and VREF, and the output nfet is
+5 um for Vgs = VREF. The hold is 454 and 258 ohm at either supply at ss_cold (ratio 1.000 at every
+corner, row ``plate_hold_supply``), and no decision goes against its sign by more than the row's
+0.25 LSB at any corner (rows ``kickback_sign`` and ``kickback_sign_slow_high_supply``). The VREF
+pfets of the gate stage are 0.18 um long: at 0.15 um an off pfet leaks 34 nA a micron at ff_hot.
+
+Calibration
+-----------
+
+A binary search decides each bit on one majority, so one wrong decision at a higher bit moves
+its result by two codes. Under the comparator's noise at ff_hot, first seed (0.22 LSB, 0.197 LSB
+a code), three, seven and nine votes a trial left 50, 2.3 and 0.55 expected picks of code 1 or
+lower over the carry bench's 30 offsets times 1000 calibrations (exact, from the rule's
+probabilities), and code 1 gives a carry step of 0.49 LSB. The rule now takes nine votes a trial
+and spends one period per kept search re-trying the code that its result rests on, where six
+votes of nine against overturn it: 0.014 expected picks. A plain majority re-try gave 0.066,
+because two near-threshold majorities that disagree move the result both ways.
+
+The offset code r was held to +-7, so that no more than 8 raised units put a sub plate over
+1.5 V, and both searches clipped beyond about +-7.9 LSB of comparator offset (3.2 sigma). It is
+now held to +-10 (at most 11 raised units; the highest sub plate measured 1.602 V at tt and
+1.603 V at ss_cold, 17 mV under the 1.62 V supply), and the second pair steps toward the first
+pair's spread, so an offset beyond the hold is still handled. Calibration now ends 10 periods
+after the reset's release, or 16 when the second pair runs.
+
+Controller flow
+---------------
+
+Timed with the ss_n40C_1v60 Liberty as well, the routed controller had negative setup slack.
+Attempts, each a run of the flow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst setup slack over the four corners
+     - Limiting path
+   * - four corners, stock clock trees
+     - -0.280 ns
+     - dly_out to the delay toggle to dly_in: a register split and two clkbuf_16 levels for a
+       clock of two registers
+   * - clock trees for clk and valid only
+     - -0.054 ns
+     - valid to the request toggle to dly_in
+   * - and sizing across footprints
+     - -0.064 ns
+     - the same
+   * - DONT_BUFFER_PORTS
+     - none
+     - the clock tree step crashed (signal 11)
+   * - no tree on valid either
+     - -1.594 ns
+     - dropped
+   * - set-type copies of both toggles
+     - -0.128 ns
+     - dfstp_1 clock to Q is 1.45 ns
+   * - reset-type copies, trees for clk and valid
+     - +0.037 ns
+     - outp to sar_n
+   * - one copy of the delay toggle for dly_in
+     - +0.0125 ns
+     - sar_p[3] to dp[3]
+   * - and sizing across footprints (kept)
+     - +0.081 ns
+     - sar_n[2] to dn[2]
+
 Delay cell
 ----------
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before design work, by reading and hand calculation, a second time
 later by reading only, a third time after the first landing, by reading the netlists, the
 benches and one conversion's waveforms and by rerunning some benches, and a fourth time while
-the model's agreement and the controller's flow were built. Each finding is listed with the case that fails, its severity
+the model's agreement and the controller's flow were built, and a fifth time once every row was
+met on the fixed seeds, with more seeds and the plan's new parts. Each finding is listed with the case that fails, its severity
 (A blocks the specification, B costs a row, C costs margin), the fix and the run that now covers
 it. Figures quoted here come from the runs named in the last column; rows that are not yet
 covered say so.
@@ -268,3 +269,121 @@ with the seeds and at ff_hot, and the flow first closed with -0.43 ns of setup s
      - ``tests/test_model_bench.py``; the planted fault ``comparator_pair_bulk`` (an offset of
        about 100 mV) is caught by the ``sndr`` row
 
+
+Review of the built specification
+---------------------------------
+
+With every row met at every corner on the two fixed seeds, the built converter was reviewed by
+reading the cells, the benches, the controller and the flow, by plotting one conversion at slow,
+-40 C, 1.62 V, and by rerunning the comparator with more seeds, a staircase of inputs around
+mid-scale, the routed controller at four Liberty corners and the calibration rule under the
+comparator's noise. A second reading checked the plan's new parts (P1-P5) by hand calculation.
+Figures after "now" come from the run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - S1
+     - The comparator's offset moved with the falling common mode under mismatch: over eight
+       seeds -5.33 to +2.07 LSB from CM 0.75 to 0.15 V at ff_hot, -1.18 to +0.48 at ss_hot; a
+       staircase at ff_hot, first seed, never gave code 512, and in the model four of six such
+       draws lost codes. No row saw it: without mismatch the change is zero, the eight DC inputs
+       never land on a major carry, and the model took the mismatch-free offset curve
+     - A
+     - The latch's own offset reached the input over a preamplifier gain that collapses once
+       DP and DN pass the pair's saturation edge at a low common mode (found with single-device
+       gate offsets). The latch input devices are nfet_01v8_lvt 8/0.15 um, which start the latch
+       with DP at 0.49 V instead of 0.79 V, and the tail is 3/1 um to keep the decision at
+       ss_cold; no bias was added. The model takes each seed's own comparator curve and
+       capacitors, and its 100 draws draw an offset curve from the eight-seed covariance. The
+       adc bench's seeded runs convert a 0.25 LSB ramp across the 512 carry after trim
+     - Project rows ``cmp_offset_shift`` and ``cmp_decide_mismatch`` (comparator bench, eight
+       seeds, every corner); ``sndr_seeds`` and ``dnl_seeds`` (model bench, fixed seeds);
+       ``major_carry_codes`` and ``major_carry_width`` (adc bench, fixed seeds); planted fault
+       ``comparator_latch_input_size``; design notes, comparator
+   * - S2
+     - Kickback flipped late decisions at slow, -40 C, 1.98 V: decisions 0.62 LSB from balance
+       went the wrong way, because the plate driver's pfet held its plate with Vsg = VREF while
+       the nfet's gate saw the whole supply
+     - B
+     - Every stage of the plate driver runs on VREF, a pre-inverter swings the output gates
+       between VSS and VREF, and the output nfet is sized for Vgs = VREF
+     - Project rows ``kickback_sign`` (every corner) and ``kickback_sign_slow_high_supply``
+       (adc post step, largest abs(TOPP - TOPN) at the start of a decision against its sign,
+       runs without mismatch); plate driver bench
+   * - S3
+     - The routed controller timed with the ss_n40C_1v60 Liberty had -0.054 ns of setup slack;
+       the flow timed ss_100C_1v60 only
+     - B
+     - The flow repairs and times ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95;
+       clock trees for clk and valid only, a copy of the delay toggle for dly_in, sizing across
+       footprints
+     - Project rows ``ctrl_setup`` and ``ctrl_hold``, the worst over the four corners;
+       ``tests/test_flow_reports.py`` (four corners, and a missing corner fails); design notes,
+       controller flow
+   * - S4
+     - Calibration under the comparator's noise could pick a code that fails the carry row (0.27 %
+       of calibrations at ff_hot, first seed); the carry bench calibrated without noise
+     - B
+     - See P1
+     - Carry bench: the rule under the corner's ``.noise`` figure from the same bench, 1000
+       seeded calibrations at each of its 30 offsets, carry_min and carry_max the worst over all,
+       the trim error printed beside them (rows ``carry_min``, ``carry_max``)
+   * - S5
+     - The power figure came from a 0.8 ns resample that aliased the switching spikes
+     - C
+     - Power is integrated on the simulator's own time points
+     - ``tests/test_linearity.py`` (a 0.2 ns pulse of known charge, cut pulses, both orders,
+       garbled inputs fail); row ``power``
+   * - S6
+     - The comparator's offset spread (sigma 2.4-2.5 LSB) reached the calibration's range: the
+       offset code clamped at +-7 and both searches clipped beyond about +-7.9 LSB
+     - C
+     - The offset code is held to +-10 (at most 11 raised sub units) and the second pair steps
+       toward the first pair's spread
+     - Controller bench (``ctrl_sim``) with offsets to +-10.5 LSB; ``tests/test_calibration.py``;
+       project row ``cal_offset_trim``: two transistor-level calibrations at tt with the inputs
+       held 9 LSB apart, one of each sign, against the run with shorted inputs
+   * - P1
+     - Five to seven votes a trial still leave a pick of code 1 likelier than the carry bench's
+       3e-5 at ff_hot (8e-5 with seven)
+     - A
+     - Nine votes a trial and one confirmation period per kept search, which re-tries the code
+       that the result rests on and needs six votes of nine against to overturn it: 0.014
+       expected bad picks over the carry sweep at the review's case. Calibration ends 10 periods
+       after the release, or 16 when the second pair runs
+     - ``tests/test_calibration_noise.py`` (the rule's expected failures over the same sweep,
+       exact); the carry bench under noise (S4); ``ctrl_sim``; ``cal_periods_mismatch``
+   * - P2
+     - A saturated tail current source has no headroom at ss_cold with CM 0.8 V (about 6 mV)
+     - B
+     - No current source was added: S1's cause was the latch, and the tail stays a switch at
+       ss_cold (20 mV under VDD when the latch starts, against 26 mV before) and a limit where
+       there is headroom
+     - Project rows ``cmp_decide`` and ``cmp_decide_mismatch`` (ss_cold, CM 0.8 V)
+   * - P3
+     - The extracted array alone gives a gain of 1.032 at ff_hot, so a 3 % row on the drawn core
+       fails by construction
+     - B
+     - A 5 % gain row on the extracted core, with the full scale that the datasheet states
+     - Not yet covered: it comes with the drawn leaves, which are not built yet
+   * - P4
+     - A pre-inverter on VREF with the pfets' n-wells on VDD keeps most of S2's supply
+       dependence (3.6 times weaker pfet at 1.98 V at ss, -40 C)
+     - B
+     - The VREF-domain pfets have their n-wells on VREF
+     - Project row ``plate_hold_supply`` (hold resistances at 1.98 V against 1.62 V, 1.000 at
+       every corner); S2's rows
+   * - P5
+     - A transistor-level controller does not fit in CI (about 5,000 MOS, one to one and a half
+       hours a run)
+     - B
+     - The macro's transistor-level conversion becomes a recorded make target; CI keeps the
+       controller in d_cosim
+     - Not yet covered: it comes with the assembled macro, which is not built yet

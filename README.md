@@ -7,8 +7,8 @@ sub 16 to 1 units) and switches monotonically, so a conversion is a sign decisio
 switched bits. Parasitic capacitance on the sub plate lowers the weight of every 32-code group.
 A 3-bit bank of quarter-unit capacitors on that plate restores it, and after reset the
 controller finds the trim code itself by weighing the main array's smallest capacitor against
-the sub array with its inputs shorted. The circuits are SPICE on nfet_01v8, pfet_01v8,
-res_high_po and cap_mim_m3_1. Both bridge arrays, with their trim banks and trim switches, are
+the sub array with its inputs shorted. The circuits are SPICE on nfet_01v8, nfet_01v8_lvt (the comparator's latch inputs),
+pfet_01v8, res_high_po and cap_mim_m3_1. Both bridge arrays, with their trim banks and trim switches, are
 drawn common-centroid with dummy rings by a gdstk script, and the converter is simulated with
 that array extracted. The controller is SystemVerilog and runs inside ngspice through d_cosim and
 Verilator.
@@ -86,9 +86,11 @@ On a fresh machine, these two commands do all the set-up:
 | `make convert` | installs the Python packages, builds the controller for d_cosim and runs the conversion deck at typical: untrimmed pass, reset, calibration, trimmed pass |
 | `make test` | builds the array's GDS and a fresh copy of its netlist, runs the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` (the drawn array alone, then the converter), prints `signoff/pending` and fails on SIGNOFF FAIL |
 
-`make bench-NAME CORNER=ss_cold` runs one bench at one corner (`adc`, `edge`, `carry`,
-`bootstrap_switch`, `droop`, `comparator`, `delay_cell`, `model`, `ctrl_sim`, `ctrl_reset`,
-`ctrl_flow`). The `edge` bench shows
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner (`adc`, `cal_offset`, `edge`,
+`carry`, `bootstrap_switch`, `droop`, `comparator`, `plate_driver`, `delay_cell`, `model`,
+`ctrl_sim`, `ctrl_reset`, `ctrl_flow`). The `cal_offset` bench calibrates three times on
+transistors at tt, with shorted inputs and with the inputs held 9 LSB apart either way, which the
+comparator sees as offset. The `edge` bench shows
 the over-range and cut-conversion behaviour in one short run: inputs of +1.4 V and -1.4 V clip
 to 1023 and 0, a conversion cut short by the CLK rise still raises DONE, and the conversion after
 it is correct, with the controller's bridges at 10 ps. `make layout` draws the array into
@@ -105,7 +107,7 @@ the range that is left. Inputs beyond full scale give 0 or 1023.
 RST_N may be pulled low at any time. Hold it low for at least two CLK periods after power-up,
 because the sampling switches' boost capacitors charge during the first tracking phases. After
 RST_N rises, both inputs must be held at the common mode (0.75 V) until CAL_DONE rises, which
-takes 8 CLK periods, or 14 when the second search pair runs (both seen in the run of the
+takes 10 CLK periods, or 16 when the second search pair runs (both seen in the run of the
 results). With TRIM_OVR high the controller skips the search and uses TRIM_IN.
 
 | port | direction | meaning |
