@@ -71,7 +71,9 @@ xadc vdd 0 vref inp inn clk rst_n trim_ovr trim_in2 trim_in1 trim_in0 d9 d8 d7 d
 .save v(xadc.trim2) v(xadc.trim1) v(xadc.trim0) v(xadc.outp) v(xadc.valid)
 * only the runs with mismatch go on past the trimmed pass to the carry: without it the comparator
 * has no offset to move, and the ramp doubles the run
-.tran 1n {68u + 68u*MC_MM_SWITCH}
+* steps of at most 4 ns: between the bit cycles 1 ns steps were 40 % of the points; at tt the codes,
+* flip steps and offsets came out the same with 1 and 4 ns, and the power 7.099 against 7.106 uW
+.tran 1n {68u + 68u*MC_MM_SWITCH} 0 4n
 
 .control
 run

@@ -34,7 +34,8 @@ xadc vdd 0 vref inp inn clk rst_n trim_ovr trim_in2 trim_in1 trim_in0 d9 d8 d7 d
 
 .save v(clk) v(rst_n) v(cal_done) v(trim_out2) v(trim_out1) v(trim_out0) v(inp_src) v(inn_src)
 .save v(xadc.subp) v(xadc.subn) v(vdd)
-.tran 1n 104u
+* steps of at most 4 ns, as in the converter bench
+.tran 1n 104u 0 4n
 
 .control
 run
