@@ -147,8 +147,23 @@ characters, so a device whose cut name is not unique fails the step rather than 
 
 The offset is zero without mismatch, because the two branches are exact mirrors. With the fixed
 seeds it reads -3.25 to +4.38 LSB over the corners (the CI run's adc bench). It comes from the
-comparator's input pair and from the capacitor draw of the two arrays. Calibration needs it
-within 7 LSB.
+comparator's input pair and from the capacitor draw of the two arrays. Calibration first needed
+it within 7 LSB and now handles 10 (calibration, below).
+
+No row of the converter bench landed on a major carry: at fast, 125 C with the first seed a
+staircase around mid-scale never gave code 512, and nothing failed. The runs with mismatch now go
+on after the trimmed pass: a servo on the sign decision finds the 511 to 512 carry in seven
+conversions, and a ramp of 27 conversions 0.25 LSB apart crosses it; the rows
+``major_carry_codes`` and ``major_carry_width`` judge every code on the ramp. A width is the
+code's hits times the ramp's step, 0.251 LSB in the converter's own LSB, so six hits read 1.507
+LSB: a calibration that picked trim code 4 at tt with the second seed (before the comparator's
+redesign) read exactly that, against 1.5. Since the redesign the run picks code 3 there.
+
+The converter bench's runs grew to 68 us without mismatch and 136 us with it, and with nine
+votes a calibration trial and the plate drivers' gate stage, a run took 14 minutes at tt and 23
+with the seeds while eight ran at once. Between the bit cycles ngspice held 1 ns steps (40 % of
+the points at tt); with steps of up to 4 ns the tt run gave the same codes, flip steps and
+offsets and 7.106 against 7.099 uW.
 
 Comparator
 ----------
