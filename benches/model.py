@@ -60,6 +60,18 @@ OFFSET_SPREAD = {
 }
 
 
+def spread_corner(corner, process, temperature):
+    """The OFFSET_SPREAD row for a corner: its own, or for a corner of other passives (the
+    crossings) the named corner of the same transistors and temperature side."""
+    if corner in OFFSET_SPREAD:
+        return corner
+    named = {("tt", False): "tt", ("ss", False): "ss_cold", ("ss", True): "ss_hot", ("ff", True): "ff_hot"}
+    key = (process, temperature > 85) if process != "tt" else ("tt", False)
+    if key not in named:
+        raise RuntimeError(f"no comparator offset spread for corner {corner} ({process}, {temperature} C)")
+    return named[key]
+
+
 def simulate(folder, name, text):
     """Run one deck in the run folder; its log, or an error when ngspice fails."""
     path = folder / f"{name}.sp"
@@ -163,9 +175,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    if corner not in OFFSET_SPREAD:
-        raise RuntimeError(f"no comparator offset spread for corner {corner}")
+    spread = spread_corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], temperature)
     seeded = netlist.mismatch_drawn(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
     lsb = 2 * vref / 1024
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -246,7 +256,7 @@ def main():
         return
 
     # unit-capacitor mismatch and a comparator offset curve, each draw calibrated under noise
-    curve_common, curves = offset_curves(OFFSET_SPREAD[corner], np.random.default_rng(CURVE_SEED), DRAWS)
+    curve_common, curves = offset_curves(OFFSET_SPREAD[spread], np.random.default_rng(CURVE_SEED), DRAWS)
     draws, draw_errors, draw_dnl, missing = [], [], [], 0
     for draw in range(DRAWS):
         drawn = converter.weight_table(branches.drawn(np.random.default_rng(1000 + draw)))

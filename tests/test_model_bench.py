@@ -122,3 +122,15 @@ def test_the_spread_of_seeded_logs_in_either_order():
 def test_too_few_seeded_logs_fail():
     with pytest.raises(ValueError):
         bench.spread_of([COMPARATOR_LOG, COMPARATOR_LOG])
+
+
+def test_a_crossing_of_other_passives_takes_the_named_corner_of_its_transistors():
+    assert bench.spread_corner("ss_hot", "ss", 125) == "ss_hot"
+    assert bench.spread_corner("ff_hot", "ff", -40) == "ff_hot"
+    assert bench.spread_corner("ss_cold_passives_low", "ss", -40) == "ss_cold"
+    assert bench.spread_corner("ff_hot_passives_high", "ff", 125) == "ff_hot"
+    assert bench.spread_corner("ss_hot_passives_low", "ss", 125) == "ss_hot"
+    with pytest.raises(RuntimeError):
+        bench.spread_corner("ff_cold_passives_low", "ff", -40)
+    with pytest.raises(RuntimeError):
+        bench.spread_corner("nokit_corner", "sf", 27)

@@ -30,32 +30,41 @@ Verilator.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit c022e23
-with an empty HOME, which took 16 min 10 s on 8 cores: `signoff run` on `signoff/cdac.toml` gave
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit CICOMMIT
+with an empty HOME, which took CITIME on 8 cores: `signoff run` on `signoff/cdac.toml` gave
 SIGNOFF PASS, and on `signoff/raja_bridge.toml` SIGNOFF OPEN with only the two rows of
 `signoff/pending` failed. The datasheet in `doc/` gives every figure of that run with its corner
 and source, the functions, the pins and the plots. The bridge arrays are the
 drawn and extracted layout (Magic, capacitance only) in every bench that contains them; the
 other blocks are schematics with junction areas and estimated wire loads. Corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), each with two
-fixed mismatch seeds where the row asks for them, and the worst is given.
+fixed mismatch seeds where the row asks for them (eight for the comparator's offset), and the
+worst is given.
 
 | figure | limit | result | worst at | source | status |
 |---|---|---|---|---|---|
 | INL after trim, eight DC inputs, no mismatch | ±1 LSB | 0.43 LSB | tt | transistors | met |
-| INL after trim, every corner with the seeds | ±2 LSB | 0.58 LSB | tt seed 2, ss_hot seed 1 | transistors | met |
-| calibration time after reset release | ≤ 16 periods | 8, or 14 when the second search pair runs | every corner | transistors | met |
-| power at 500 kS/s with reference charge, without the controller | ≤ 30 µW | 6.64 µW | tt | transistors | met |
-| smallest and largest carry step after trim | 0.5 to 1.5 LSB | 0.69 to 1.16 LSB | tt, seed 2 | transistors, extracted array | met |
-| top-plate droop over one conversion | ≤ 0.25 LSB | 0.0006 LSB | ff_hot | transistors | met |
-| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.96 dB (60.10 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
-| model codes against transistor codes | ±1 LSB | 0 LSB without mismatch, 1 LSB with the seeds and at slow, -40 C, 1.98 V | tt, ss_cold and ss_hot seeds | model and transistors | met |
-| comparator noise from .noise | ≤ 0.3 LSB (stretch) | 0.22 LSB | ff_hot | schematic | met |
-| comparator noise at 125 C (plan budget) | ≤ 0.19 LSB | 0.22 LSB | ff_hot | schematic | missed |
-| sampling switch junction forward bias (plan budget) | ≤ 0 V | 0.11 V | ff_hot | schematic | missed |
+| INL after trim, every corner with the seeds | ±2 LSB | 0.49 LSB | ss_cold seed 2 | transistors | met |
+| codes across the 512 carry after trim, 27 inputs 0.25 LSB apart, every corner with the seeds | none missing, none wider than 1.5 LSB | none missing, widest 1.26 LSB | tt seed 2 | transistors | met |
+| calibration time after reset release | ≤ 16 periods | 10, or 16 when the second search pair runs | every corner | transistors | met |
+| trim code with the inputs held 9 LSB apart either way, against shorted inputs | within 1 code | CALOFF | tt | transistors | met |
+| power at 500 kS/s with reference charge, without the controller, on the simulator's own time points | ≤ 30 µW | 7.10 µW | tt | transistors | met |
+| smallest and largest carry step after trim, 1000 calibrations under the comparator's noise at each of 30 offsets | 0.5 to 1.5 LSB | 0.64 to 1.48 LSB | ss_cold seed 1, ff_hot seed 2 | transistors, extracted array, calibration rule | met |
+| top-plate droop over one conversion | ≤ 0.25 LSB | DROOP LSB | ff_hot | transistors | met |
+| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.97 dB (60.19 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
+| SNDR with each seed's own comparator offset curve and capacitors | ≥ 56 dB | 58.71 dB | ff_hot seed 2 | model | met |
+| full-code DNL after trim with each seed's comparator and capacitors | ±0.5 LSB | 0.20 LSB, no missing code | ff_hot seed 1 | model | met |
+| model codes against transistor codes | ±1 LSB | 0 LSB without mismatch, 1 LSB with the seeds | seeds at tt, ss_cold and ss_hot | model and transistors | met |
+| largest top-plate difference at the start of a decision that went against its sign | ≤ 0.25 LSB | 0 LSB | every corner, and slow, -40 C, 1.98 V | transistors | met |
+| comparator offset change from CM 0.75 to 0.15 V, eight seeds | ≤ 0.3 LSB | 0.104 LSB | ff_hot seed 6 | schematic | met |
+| comparator decision at 0.5 LSB, CM 0.1 to 0.8 V, eight seeds | ≤ 15 ns | 13.84 ns | ss_cold | schematic | met |
+| comparator noise from .noise | ≤ 0.3 LSB (stretch) | 0.254 LSB | ff_hot | schematic | met |
+| comparator noise at 125 C (plan budget) | ≤ 0.19 LSB | 0.254 LSB | ff_hot | schematic | missed, out of reach |
+| sampling switch junction forward bias (plan budget) | ≤ 0 V | 0.11 V | ff_hot | schematic | missed, out of reach |
+| plate driver hold resistance at 1.98 V against 1.62 V | ≤ 1.1 | 1.000 | every corner | schematic | met |
 | controller: bench failures, unknown outputs after reset, routing violations | 0 | 0, 0, 0 | | RTL, flow | met |
-| controller: setup and hold slack at slow and fast, 5 % derate | ≥ 0 ns | 0.20 and 0.28 ns | slow, fast | flow | met |
-| planted faults (comparator latch, comparator input body, bridge drawn at unit size, trim register out of reset) | caught | caught | | | met |
+| controller: setup and hold slack over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, 5 % derate | ≥ 0 ns | 0.08 and 0.17 ns | ss_n40C_1v60, ff_n40C_1v95 | flow | met |
+| planted faults (comparator latch gate, comparator input body, comparator latch input left at its old size, bridge drawn at unit size, trim register out of reset) | caught | caught | | | met |
 
 ![the model's output spectrum at tt](doc/model_spectrum.png)
 
@@ -67,8 +76,8 @@ and the calibration picks codes 2 to 4.
 
 ![the drawn bridge arrays](doc/cdac_layout.png)
 
-The two missed rows are budgets of the plan, not rows of the specification, and each has at
-least three recorded design attempts (design notes). They stay printed as unmet in
+The two missed rows are budgets of the plan, not rows of the specification; each has four
+recorded design attempts (design notes) and is marked out of reach. They stay printed as unmet in
 `signoff/pending` with their best figures, which the test command prints.
 
 ## Set-up and use
