@@ -165,6 +165,12 @@ with the seeds while eight ran at once. Between the bit cycles ngspice held 1 ns
 the points at tt); with steps of up to 4 ns the tt run gave the same codes, flip steps and
 offsets and 7.106 against 7.099 uW.
 
+The power was integrated after a resample of current times voltage onto 0.8 ns points, which
+aliased the sub-nanosecond switching spikes (6.64 uW at tt against 6.08 on the simulator's own
+points). It is now integrated on the record's own time points, which a test checks with a 0.2 ns
+pulse of known charge. With the plate drivers' gate stage and the redesigned comparator the tt
+run reads 7.10 uW.
+
 Comparator
 ----------
 
@@ -260,19 +266,6 @@ energy a decision rose to 0.585 pJ at tt (0.907 at ff_hot), against the 0.6 pJ b
 Deck runs outside signoff drew other mismatch than the signoff runs until ``SPICE_USERINIT_DIR``
 pointed at a run's spice folder (``ngbehavior=hsa``), which the mechanism study above needed to
 reproduce a seed.
-
-Plate driver
-------------
-
-At slow, -40 C, 1.98 V ten decisions went against the sign of TOPP - TOPN, by up to 0.62 LSB,
-and the model sat 1 LSB from the transistors. The output pfet held its plate with Vsg = VREF and
-its n-well on VDD, while the nfet's gate swung to VDD: at ss_cold the hold resistances were 1199
-and 252 ohm at 1.62 V, 1616 and 207 ohm at 1.98 V. Every stage now runs on VREF with its n-well
-on VREF, a pre-inverter swings the output gates between VSS and VREF, and the output nfet is
-5 um for Vgs = VREF. The hold is 454 and 258 ohm at either supply at ss_cold (ratio 1.000 at every
-corner, row ``plate_hold_supply``), and no decision goes against its sign by more than the row's
-0.25 LSB at any corner (rows ``kickback_sign`` and ``kickback_sign_slow_high_supply``). The VREF
-pfets of the gate stage are 0.18 um long: at 0.15 um an off pfet leaks 34 nA a micron at ff_hot.
 
 Calibration
 -----------
@@ -399,6 +392,16 @@ matched the transistors' to 1 code at that crossing and to 0 at tt and ff_hot wi
 The drivers and the comparator's VALID delay raised the converter's power at tt from 5.61 to
 6.64 uW.
 
+At slow, -40 C, 1.98 V ten decisions went against the sign of TOPP - TOPN, by up to 0.62 LSB,
+and the model sat 1 LSB from the transistors. The output pfet held its plate with Vsg = VREF and
+its n-well on VDD, while the nfet's gate swung to VDD: at ss_cold the hold resistances were 1199
+and 252 ohm at 1.62 V, 1616 and 207 ohm at 1.98 V. Every stage now runs on VREF with its n-well
+on VREF, a pre-inverter swings the output gates between VSS and VREF, and the output nfet is
+5 um for Vgs = VREF. The hold is 454 and 258 ohm at either supply at ss_cold (ratio 1.000 at every
+corner, row ``plate_hold_supply``), and no decision goes against its sign by more than the row's
+0.25 LSB at any corner (rows ``kickback_sign`` and ``kickback_sign_slow_high_supply``). The VREF
+pfets of the gate stage are 0.18 um long: at 0.15 um an off pfet leaks 34 nA a micron at ff_hot.
+
 Model and its agreement
 -----------------------
 
@@ -417,3 +420,14 @@ fell only to 56.7 dB; at 0.42 um, one finger, to 0.444 LSB and 56.03 dB. Neither
 56 dB row, so the planted slip is an input device with its body on its own source, which the
 model reads as an offset of about 100 mV along the common mode (SNDR 35.3 dB at tt).
 
+With each fixed seed's own comparator offset curve and capacitors, the model at ff_hot with the
+first seed lost 3 codes (DNL 1.169 LSB at the 256 carry), and 66 of its 100 draws lost codes, 9
+at ss_hot: that seed's comparator offset moved 2.36 LSB along the common mode. The comparator's
+redesign (comparator, above) mended it; the same runs then gave a DNL of at most 0.20 LSB with
+the seeds. The spread of the 100 draws' offset curves was first typed in as sigmas and
+correlations rounded to three decimals, which lost the small difference between two nearly equal
+offsets that the change along the common mode is; it is now the covariance in mV squared.
+
+At the crossings of other passives the model bench stopped: its table of the comparator's offset
+spread had rows for the four named corners only. Such a corner now takes the row of the named
+corner with the same transistors and temperature side.
