@@ -40,14 +40,14 @@ for every bench in its list.
 
 ``--corner`` replaces each row's own corners, so rows that the project judges at one corner
 only (``switch_power`` and ``cmp_energy`` at tt, ``switch_off_current`` at ff_hot,
-``cmp_noise_hot`` at 125 C) are judged at every crossing here. The figures for the switch,
-delay cell, comparator and droop benches come from one run of ``sweeps/crossings.sh`` without
-mismatch, with the sampling switch and delay cell of this change; it exited 1 on the misses
-listed below. The comparator figures come from a later run of ``sweeps/crossings.sh
-comparator`` after the comparator's VALID was held back, and the carry, model and adc figures
-from ``sweeps/crossings.sh carry``, ``model`` and ``adc`` after the plate drivers were made
-three times stronger; the carry and adc runs are on the extracted array, with the fixed
-mismatch seeds as well as without.
+``cmp_noise_hot`` at 125 C) are judged at every crossing here. The figures for the switch and
+delay cell benches come from one run of ``sweeps/crossings.sh`` without mismatch, with the
+sampling switch and delay cell of this design; it exited 1 on the misses listed below. The
+comparator, plate driver, droop, carry, model and converter figures were all rerun on 25
+December 2026 after the comparator's redesign, the plate drivers' move to VREF and the new
+calibration rule, and replace every earlier figure of those benches; each section names its
+run. The carry, model and converter runs are on the extracted array, with the fixed mismatch
+seeds as well as without, and the comparator runs with its eight seeds.
 
 Sampling switch
 ---------------
@@ -393,125 +393,159 @@ integration, is not built yet.
 Model
 -----
 
-Bench ``model`` at each crossing, with that crossing's block runs. The first calibration under
-noise sets the trim code of the sine.
+Bench ``model`` at each crossing, with that crossing's block runs, without mismatch and with the
+two fixed seeds (each seed with its own comparator offset curve and capacitors), from
+``sweeps/crossings.sh model`` on 25 December 2026; the two crossings of other passives were
+rerun after the bench learned to take the offset spread of the named corner with the same
+transistors (design notes, model). The first calibration under noise sets the trim code of the
+sine.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - sndr_db
-     - sndr_mismatch_min_db
+     - sndr_db, seeds
+     - lowest of 100 draws (dB)
+     - dnl_full_max_lsb, seeds
      - comparator_noise_lsb
      - ideal_code
      - trim_code
-     - trim_error_max_codes
    * - ss_cold, vdd=1.98
-     - 60.66
-     - 59.72
-     - 0.115
+     - 59.97
+     - 60.43 to 60.50
+     - 59.56
+     - 0.132 to 0.135
+     - 0.120
      - 3.89
-     - 4
-     - 0.89
+     - 3
    * - ff_hot, vdd=1.62
-     - 59.20
-     - 58.33
-     - 0.210
+     - 59.15
+     - 59.02 to 59.05
+     - 58.18
+     - 0.174 to 0.199
+     - 0.236
      - 3.12
-     - 2
-     - 1.12
+     - 3
    * - ff_hot, temp=-40
-     - 60.03
-     - 59.45
-     - 0.134
+     - 60.28
+     - 60.02 to 60.21
+     - 59.29
+     - 0.174 to 0.211
+     - 0.149
      - 3.12
-     - 2
-     - 1.12
+     - 3
    * - ss_cold_passives_low
-     - 60.32
-     - 59.74
-     - 0.103
+     - 60.72
+     - 60.54 to 60.58
+     - 59.69
+     - 0.139 to 0.210
+     - 0.104
      - 3.09
-     - 2
-     - 1.09
+     - 3
    * - ff_hot_passives_high
-     - 59.34
-     - 58.03
-     - 0.221
+     - 58.48
+     - 58.80 to 58.83
+     - 58.07
+     - 0.119 to 0.144
+     - 0.254
      - 3.91
-     - 4
-     - 1.09
+     - 3
 
-``sndr`` (56 dB) and ``sndr_stretch`` (59 dB) hold at every crossing.
+``sndr`` (56 dB), ``sndr_seeds`` (56 dB) and ``dnl_seeds`` (0.5 LSB) hold at every crossing;
+``sndr_stretch`` (59 dB) misses at fast, 125 C, 1.98 V with high passives (58.48 dB), where the
+comparator's noise is 0.254 LSB.
 
 Converter
 ---------
 
 Bench ``adc``, the whole converter with its controller, on the extracted array, at every
-crossing, without mismatch and with the two fixed seeds, after the plate drivers were made
-three times stronger. INL is over the eight DC inputs after the controller's own calibration;
-cells with two figures give the nominal run first and then the range over the seeds.
+crossing, without mismatch and with the two fixed seeds, from runs of ``signoff sim
+sweeps/crossings.toml adc --corner CORNER [--at VALUE] -j 1 --out build/crossings/TAG`` (the
+commands of ``sweeps/crossings.sh``, started side by side) on 25 December 2026, with the plate
+drivers on VREF, the redesigned comparator and the calibration of nine votes a trial. INL is
+over the eight DC inputs after the controller's own calibration; cells with two figures give
+the nominal run first and then the range over the seeds. The seeded runs also servo onto the
+511 to 512 carry after trim and ramp 27 inputs 0.25 LSB apart across it.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - inl_max_lsb
-     - inl_untrimmed_max_lsb
      - cal_periods
      - trim_code
      - offset_lsb (seeds)
      - gain
      - flip_error_max_lsb
      - model_err_max_lsb
+     - wrong_sign_max_lsb
+     - carry codes missing; widest (seeds, LSB)
+     - power_uw
    * - ss_cold, vdd=1.98
-     - 0.405; 0.869
-     - 0.583
-     - 8; 8-14
+     - 0.405; 0.464
+     - 10; 10 to 16
      - 3; 4
-     - -3.25 to 3.13
-     - 1.021
-     - 0.005; 0.007
-     - 1; 1
-   * - ff_hot, vdd=1.62
-     - 0.429; 0.393-0.417
-     - 0.810
-     - 8; 14
-     - 3
-     - -3 to 4
-     - 1.032
-     - 0.007; 0.010-0.011
-     - 0; 1
-   * - ff_hot, temp=-40
-     - 0.429; 0.405
-     - 0.810
-     - 8; 8-14
-     - 3
-     - -3.25 to 3.38
-     - 1.032
-     - 0.007; 0.010-0.011
-     - 0; 0-1
-   * - ss_cold_passives_low
-     - 0.429; 0.405
-     - 0.810
-     - 8; 8-14
-     - 3
-     - -3.25 to 3
-     - 1.032
-     - 0.007; 0.008-0.009
-     - 0; 0-1
-   * - ff_hot_passives_high
-     - 0.405; 0.583-0.607
-     - 0.405
-     - 8; 8-14
-     - 3; 4
-     - -3 to 4.38
+     - -4.00 to 2.88
      - 1.023
-     - 0.006; 0.007
+     - 0.005; 0.006 to 0.007
      - 0; 1
+     - 0.00
+     - 0; 1.25 to 1.50
+     - 8.52
+   * - ff_hot, vdd=1.62
+     - 0.464; 0.393 to 0.417
+     - 10; 16
+     - 3; 3
+     - -4.00 to 2.75
+     - 1.032
+     - 0.007; 0.008 to 0.012
+     - 1; 1
+     - 0.00
+     - 0; 1.01 to 1.26
+     - 7.92
+   * - ff_hot, temp=-40
+     - 0.429; 0.393
+     - 10; 16
+     - 3; 3
+     - -4.00 to 2.88
+     - 1.032
+     - 0.007; 0.009 to 0.011
+     - 0; 1
+     - 0.04
+     - 0; 1.01 to 1.26
+     - 8.10
+   * - ss_cold_passives_low
+     - 0.429; 0.393
+     - 10; 10 to 16
+     - 3; 2 to 3
+     - -3.88 to 3.00
+     - 1.032
+     - 0.006; 0.006 to 0.010
+     - 0; 0 to 1
+     - 0.00
+     - 0; 1.01
+     - 5.25
+   * - ff_hot_passives_high
+     - 0.405; 0.429 to 0.464
+     - 10; 10 to 16
+     - 3; 4
+     - -4.12 to 2.50
+     - 1.023
+     - 0.006; 0.006 to 0.007
+     - 0; 1
+     - 0.00
+     - 0; 1.00 to 1.25
+     - 15.64
 
-Every converter row holds at every crossing (inl_typ and inl_corners, cal_periods and
-cal_periods_mismatch, flip_residue and flip_residue_mismatch, model_match_typ and
-model_match_corners, and power, which reads 4.9 to 12.7 uW). With the plate drivers of
-4.5 and 1 um the model's codes were 2 codes off at slow, -40 C, 1.98 V, with and without the
-seeds; that case is now the project row ``model_match_slow_high_supply``.
+
+One row misses at one crossing. At slow, -40 C, 1.98 V with the second seed the widest code on
+the ramp across the 512 carry had six hits of 0.2503 LSB, 1.502 LSB against
+``major_carry_width``'s 1.5; no code is missing. Six hits span a true width of 1.25 to 1.75 LSB,
+and the comparator's noise there (0.12 LSB) moves each edge on the ramp; the carry bench gives that
+seed's largest carry step, over all 30 carries at its trim code, as 1.32 LSB at that crossing.
+A finer ramp would tell the two apart, at twice the ramp's run time. Every other converter row
+holds at every crossing (inl_typ and inl_corners, cal_periods and cal_periods_mismatch, which
+reaches its 16 periods when the second search pair runs, flip_residue and
+flip_residue_mismatch, model_match_typ, model_match_corners and model_match_slow_high_supply,
+kickback_sign, major_carry_codes, and power, 5.25 to 15.64 uW).

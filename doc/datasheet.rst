@@ -114,7 +114,8 @@ Operating range and corners
      - 125
      - leakage, droop, noise and device voltages
 
-Each row that matching bears on also runs with two fixed mismatch seeds at every corner. The
+Each row that matching bears on also runs with two fixed mismatch seeds at every corner, and
+the comparator's offset along the common mode and its decision time with eight. The
 crossings of the range (slow at -40 C and 1.98 V, fast at 125 C and 1.62 V, fast at -40 C and
 1.98 V, and the passives at the opposite extreme from the transistors) were run outside sign-off
 and are recorded on the Crossings page.
@@ -123,7 +124,7 @@ Figures
 -------
 
 Every figure comes from one run of the project's CI (``bash .ci/run`` on a clean clone of
-commit c022e23, with an empty HOME), which ran ``signoff run`` on ``signoff/cdac.toml``
+commit CICOMMIT, with an empty HOME, CITIME on 8 cores), which ran ``signoff run`` on ``signoff/cdac.toml``
 (SIGNOFF PASS) and on ``signoff/raja_bridge.toml`` (SIGNOFF OPEN, with only the two rows of the
 pending list failed), at the four corners above and, where a row asks for it, with the two fixed mismatch
 seeds at each; where a figure was taken at several corners the worst is given. The source says
@@ -158,8 +159,19 @@ Converter
      - transistors, extracted array
    * - INL after trim, eight DC inputs, every corner and seed
      - ±2 LSB
-     - 0.58 LSB
-     - tt seed 2, ss_hot seed 1
+     - 0.49 LSB
+     - ss_cold seed 2
+     - transistors, extracted array
+   * - codes missing across the 512 carry after trim, 27 inputs 0.25 LSB apart centred on the
+       carry by a servo on the sign decision, every corner and seed
+     - 0
+     - 0
+     - every corner and seed
+     - transistors, extracted array
+   * - widest code across the 512 carry after trim, its hits times the 0.25 LSB step
+     - ≤ 1.5 LSB
+     - 1.26 LSB
+     - tt seed 2
      - transistors, extracted array
    * - INL with the trim override at code 0, printed
      -
@@ -168,17 +180,24 @@ Converter
      - transistors, extracted array
    * - offset, untrimmed, printed
      -
-     - 0 LSB without mismatch, -3.1 to +3.3 LSB with the seeds at tt
+     - 0 LSB without mismatch, -3.75 to +2.75 LSB with the seeds at tt
      - tt, seed 1
      - transistors, extracted array
    * - calibration time after the release of RST_N
      - ≤ 16 periods
-     - 8 periods, 14 when the second pair runs (ss_cold, and one seed at each corner)
+     - 10 periods, 16 when the second pair runs (one seed at each corner)
      - every corner
      - transistors, extracted array
-   * - power at 500 kS/s, supply and reference, without the controller
+   * - trim code with the inputs held 9 LSB apart, either way, against the code with shorted
+       inputs
+     - within 1 code
+     - CALOFF
+     - tt
+     - transistors, extracted array
+   * - power at 500 kS/s, supply and reference, without the controller, integrated on the
+       simulator's own time points
      - ≤ 30 µW
-     - 6.64 µW
+     - 7.10 µW
      - tt
      - transistors, extracted array
    * - model codes against transistor codes, no mismatch
@@ -196,15 +215,22 @@ Converter
      - 1 LSB
      - that crossing
      - model and transistors of the same run
-   * - smallest carry step after trim
+   * - smallest carry step after trim, worst of 1000 calibrations under the comparator's noise at
+       each of 30 offsets
      - ≥ 0.5 LSB
-     - 0.69 LSB
-     - tt, seed 2
-     - transistors, extracted array
-   * - largest carry step after trim
+     - 0.64 LSB
+     - ss_cold, seed 1
+     - transistors, extracted array, calibration rule
+   * - largest carry step after trim, the same
      - ≤ 1.5 LSB
-     - 1.16 LSB
-     - tt, seed 2
+     - 1.48 LSB
+     - ff_hot, seed 2
+     - transistors, extracted array, calibration rule
+   * - largest top-plate difference at the start of a decision that went against its sign, no
+       mismatch
+     - ≤ 0.25 LSB
+     - 0 LSB
+     - every corner, and slow, -40 C, 1.98 V
      - transistors, extracted array
    * - mean carry step at trim code 0 and code 7
      - < 1 and > 1 LSB
@@ -218,12 +244,17 @@ Converter
      - transistors, extracted array
    * - SNDR, -0.5 dBFS near-Nyquist sine (249.9 kHz), 4096 samples
      - ≥ 56 dB
-     - 58.96 dB (60.10 dB at tt)
+     - SNDRFF dB (SNDRTT dB at tt)
      - ff_hot
+     - model
+   * - SNDR, each fixed seed with its own comparator offset curve and capacitors
+     - ≥ 56 dB
+     - 58.71 dB
+     - ff_hot, seed 2
      - model
    * - SNDR, stretch goal
      - ≥ 59 dB
-     - 58.96 dB, missed at ff_hot only
+     - SNDRFF dB, missed at ff_hot only
      - ff_hot
      - model
    * - ENOB at that SNDR, printed
@@ -241,9 +272,19 @@ Converter
      - 58.08 dB (59.21 dB at tt)
      - ff_hot
      - model
+   * - full-code DNL after trim, each fixed seed with its own comparator and capacitors
+     - ±0.5 LSB
+     - 0.20 LSB, no missing code
+     - ff_hot, seed 1
+     - model
    * - full-code INL and DNL after trim, printed
      -
-     - 0.40 and 0.22 LSB
+     - INLDNL LSB
+     - ff_hot
+     - model
+   * - largest DNL over 100 capacitor and comparator-offset draws, each calibrated, printed
+     -
+     - 0.61 LSB
      - ff_hot
      - model
    * - full-code INL and DNL at trim code 0, printed
@@ -292,18 +333,28 @@ Blocks
      - Source
    * - comparator noise, estimated from .noise
      - ≤ 0.3 LSB (stretch)
-     - 0.221 LSB
+     - 0.254 LSB
      - ff_hot
      - schematic
    * - comparator noise at 125 C, plan budget
      - ≤ 0.19 LSB
-     - 0.221 LSB, missed (three recorded attempts)
+     - 0.254 LSB, missed, out of reach (four recorded attempts)
      - ff_hot
+     - schematic
+   * - comparator offset change from CM 0.75 to 0.15 V, eight fixed seeds
+     - ≤ 0.3 LSB
+     - 0.104 LSB
+     - ff_hot, seed 6
      - schematic
    * - comparator decision, 0.5 LSB, CM 0.1 to 0.8 V
      - ≤ 15 ns
-     - 14.1 ns
+     - 13.42 ns
      - ss_cold
+     - schematic
+   * - the same, eight fixed seeds, each about its own trip point
+     - ≤ 15 ns
+     - 13.84 ns
+     - ss_cold, seed 4
      - schematic
    * - OUTP or OUTN ahead of VALID
      - ≥ 1 ns
@@ -312,12 +363,12 @@ Blocks
      - schematic
    * - comparator kickback residue after nine decisions
      - ≤ 0.1 LSB
-     - 0.0002 LSB
-     - ss_cold
+     - 0.0001 LSB
+     - ss_hot
      - schematic
    * - comparator energy a decision
      - ≤ 0.6 pJ at tt
-     - 0.47 pJ (0.33 to 0.75 pJ over the corners, printed)
+     - 0.585 pJ (0.41 to 0.91 pJ over the corners, printed)
      - tt
      - schematic
    * - comparator input capacitance in reset
@@ -325,10 +376,20 @@ Blocks
      - 7.64 fF
      - ss_cold
      - schematic
+   * - plate driver: a 16-unit plate settled to 0.1 LSB
+     - ≤ 15 ns
+     - 3.77 ns
+     - ss_cold
+     - schematic
+   * - plate driver: either hold resistance at 1.98 V against 1.62 V
+     - ≤ 1.1
+     - 1.000 (hold 218 to 454 ohm)
+     - every corner
+     - schematic
    * - flip step against the run's own capacitors
      - ≤ 0.05 LSB
-     - 0.008 LSB
-     - tt, seed 2
+     - 0.007 LSB
+     - ff_hot
      - transistors, extracted array
    * - sampling switch off-current
      - ≤ 0.2 nA
@@ -408,16 +469,22 @@ Controller
      - 0
      -
      - flow, sky130_fd_sc_hd
-   * - worst setup slack, 5 % derate
+   * - worst setup slack over ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, 5 %
+       derate
      - ≥ 0 ns
-     - 0.20 ns
-     - slow Liberty (ss, 100 C, 1.60 V)
+     - 0.08 ns
+     - ss_n40C_1v60
      - flow
-   * - worst hold slack, 5 % derate
+   * - worst hold slack over the same four, 5 % derate
      - ≥ 0 ns
-     - 0.28 ns
-     - fast Liberty (ff, -40 C, 1.95 V)
+     - 0.17 ns
+     - ff_n40C_1v95
      - flow
+   * - calibration rule in the controller bench, offsets to ±10.5 LSB, worst trim error
+     - 
+     - 0.125 LSB
+     -
+     - RTL, Verilator
    * - power as the flow reports it, printed
      -
      - 667 µW
@@ -429,7 +496,8 @@ conversion they switch about ten times in 2 µs, so the controller draws several
 Its layout is 123.9 × 123.9 µm with 660 cells besides the taps.
 
 The planted faults are each caught by the row they aim at: a comparator latch device with its
-gate on its own drain (``cmp_energy``), an input device of the comparator with its body on its
+gate on its own drain (``cmp_energy``), one of the comparator's latch input devices left at its
+earlier 2/0.3 um regular-threshold size while its twin is the new one (``cmp_offset_shift``), an input device of the comparator with its body on its
 source (``sndr``: the model reads an offset of about 100 mV along the common mode), the bridge
 drawn at unit size (LVS of the drawn array) and the controller's trim register left out of
 reset (``ctrl_reset``).
