@@ -165,6 +165,11 @@ with the seeds while eight ran at once. Between the bit cycles ngspice held 1 ns
 the points at tt); with steps of up to 4 ns the tt run gave the same codes, flip steps and
 offsets and 7.106 against 7.099 uW.
 
+At slow, -40 C, 1.98 V (a crossing) the second seed's widest code on the ramp had six hits,
+1.502 LSB against ``major_carry_width``'s 1.5, while the carry bench gives that seed's largest
+carry step as 1.32 LSB: six hits of a 0.25 LSB ramp span 1.25 to 1.75 LSB. Not resolved yet: a
+ramp of 0.125 LSB steps would tell them apart, at twice the ramp's run time.
+
 The power was integrated after a resample of current times voltage onto 0.8 ns points, which
 aliased the sub-nanosecond switching spikes (6.64 uW at tt against 6.08 on the simulator's own
 points). It is now integrated on the record's own time points, which a test checks with a 0.2 ns
@@ -285,6 +290,13 @@ now held to +-10 (at most 11 raised units; the highest sub plate measured 1.602 
 1.603 V at ss_cold, 17 mV under the 1.62 V supply), and the second pair steps toward the first
 pair's spread, so an offset beyond the hold is still handled. Calibration now ends 10 periods
 after the reset's release, or 16 when the second pair runs.
+
+The comparator's redesign raised its noise at ff_hot from 0.22 to 0.254 LSB, and at fast, 125 C,
+1.98 V with high passives (a crossing, 0.26 LSB) the first seed's calibrations picked code 2 a few
+times in 30000 against an ideal code of 3.93: code 2 gives a carry step of 0.414 LSB against
+``carry_min``'s 0.5 (the rule's exact count there is 0.14 such calibrations). The named corners
+hold (0.042 at most). Not fixed yet: a calibration mode that lengthens the comparator's
+integration while calibrating would lower the noise where it counts.
 
 Controller flow
 ---------------
