@@ -123,9 +123,10 @@ and are recorded on the Crossings page.
 Figures
 -------
 
-Every figure comes from one run of the project's CI (``bash .ci/run`` on a clean clone of
-commit CICOMMIT, with an empty HOME, CITIME on 8 cores), which ran ``signoff run`` on ``signoff/cdac.toml``
-(SIGNOFF PASS) and on ``signoff/raja_bridge.toml`` (SIGNOFF OPEN, with only the two rows of the
+Every figure comes from one run of the project's CI (``bash .ci/run`` on a clean clone of commit
+1d09a44, with an empty HOME, 51 min 37 s on 8 cores), which ran ``signoff run`` on
+``signoff/cdac.toml`` (SIGNOFF PASS) and on ``signoff/raja_bridge.toml`` (SIGNOFF OPEN, with
+only the two rows of the
 pending list failed), at the four corners above and, where a row asks for it, with the two fixed mismatch
 seeds at each; where a figure was taken at several corners the worst is given. The source says
 what was simulated:
@@ -171,7 +172,7 @@ Converter
    * - widest code across the 512 carry after trim, its hits times the 0.25 LSB step
      - ≤ 1.5 LSB
      - 1.26 LSB
-     - tt seed 2
+     - ff_hot seed 2
      - transistors, extracted array
    * - INL with the trim override at code 0, printed
      -
@@ -185,19 +186,19 @@ Converter
      - transistors, extracted array
    * - calibration time after the release of RST_N
      - ≤ 16 periods
-     - 10 periods, 16 when the second pair runs (one seed at each corner)
+     - 10 periods, 16 when the second pair runs (the first seed at every corner, the second at ff_hot)
      - every corner
      - transistors, extracted array
    * - trim code with the inputs held 9 LSB apart, either way, against the code with shorted
        inputs
      - within 1 code
-     - CALOFF
+     - 3, 3 and 3: no shift (offsets of +8.81 and -8.81 LSB seen by the comparator)
      - tt
      - transistors, extracted array
    * - power at 500 kS/s, supply and reference, without the controller, integrated on the
        simulator's own time points
      - ≤ 30 µW
-     - 7.10 µW
+     - 7.11 µW
      - tt
      - transistors, extracted array
    * - model codes against transistor codes, no mismatch
@@ -208,11 +209,11 @@ Converter
    * - model codes against transistor codes, every corner and seed
      - ±1 LSB
      - 1 LSB
-     - tt, ss_cold and ss_hot seeds
+     - six of the eight seeds, at every corner
      - model and transistors of the same run
    * - model codes against transistor codes at slow, -40 C, 1.98 V
      - ±1 LSB
-     - 1 LSB
+     - 0 LSB
      - that crossing
      - model and transistors of the same run
    * - smallest carry step after trim, worst of 1000 calibrations under the comparator's noise at
@@ -244,7 +245,7 @@ Converter
      - transistors, extracted array
    * - SNDR, -0.5 dBFS near-Nyquist sine (249.9 kHz), 4096 samples
      - ≥ 56 dB
-     - SNDRFF dB (SNDRTT dB at tt)
+     - 58.97 dB (59.92 dB at tt)
      - ff_hot
      - model
    * - SNDR, each fixed seed with its own comparator offset curve and capacitors
@@ -254,33 +255,33 @@ Converter
      - model
    * - SNDR, stretch goal
      - ≥ 59 dB
-     - SNDRFF dB, missed at ff_hot only
+     - 58.97 dB, missed at ff_hot only
      - ff_hot
      - model
    * - ENOB at that SNDR, printed
      -
-     - 9.50 bits (9.69 at tt)
+     - 9.50 bits (9.66 at tt)
      - ff_hot
      - model
    * - SNDR with trim code 0, printed
      -
-     - 54.93 dB
+     - 54.90 dB
      - ss_hot
      - model
    * - lowest SNDR over 100 unit-capacitor mismatch draws, each calibrated, printed
      -
-     - 58.08 dB (59.21 dB at tt)
+     - 57.98 dB (59.32 dB at tt)
      - ff_hot
      - model
    * - full-code DNL after trim, each fixed seed with its own comparator and capacitors
      - ±0.5 LSB
-     - 0.20 LSB, no missing code
-     - ff_hot, seed 1
+     - 0.32 LSB, no missing code
+     - tt, seed 1
      - model
    * - full-code INL and DNL after trim, printed
      -
-     - INLDNL LSB
-     - ff_hot
+     - 0.45 and 0.25 LSB
+     - ss_hot and ss_cold
      - model
    * - largest DNL over 100 capacitor and comparator-offset draws, each calibrated, printed
      -
@@ -290,16 +291,16 @@ Converter
    * - full-code INL and DNL at trim code 0, printed
      -
      - 1.75 and 0.94 LSB
-     - ss_cold and ss_hot
+     - ss_hot and ss_cold
      - model
    * - trim code against the ideal code, 100 calibrations under noise, printed
      -
-     - within 1.12 codes (0.36 to 0.54 on average)
+     - within 1.12 codes (0.26 to 0.62 on average)
      - ff_hot
      - model
    * - the same over 100 mismatch draws, one calibration each, printed
      -
-     - within 1.84 codes
+     - within 1.21 codes
      - ff_hot
      - model
    * - inputs of ±1.4 V, beyond full scale
@@ -487,7 +488,7 @@ Controller
      - RTL, Verilator
    * - power as the flow reports it, printed
      -
-     - 667 µW
+     - 284 µW
      - fast Liberty (ff, -40 C, 1.95 V)
      - flow
 

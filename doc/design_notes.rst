@@ -146,7 +146,7 @@ the bottom-plate steps that the run shows. ngspice's show command cuts a device 
 characters, so a device whose cut name is not unique fails the step rather than being guessed.
 
 The offset is zero without mismatch, because the two branches are exact mirrors. With the fixed
-seeds it reads -3.25 to +4.38 LSB over the corners (the CI run's adc bench). It comes from the
+seeds it reads -3.75 to +2.75 LSB at tt (the adc bench of the CI run that the README names). It comes from the
 comparator's input pair and from the capacitor draw of the two arrays. Calibration first needed
 it within 7 LSB and now handles 10 (calibration, below).
 

@@ -7,9 +7,9 @@ sub 16 to 1 units) and switches monotonically, so a conversion is a sign decisio
 switched bits. Parasitic capacitance on the sub plate lowers the weight of every 32-code group.
 A 3-bit bank of quarter-unit capacitors on that plate restores it, and after reset the
 controller finds the trim code itself by weighing the main array's smallest capacitor against
-the sub array with its inputs shorted. The circuits are SPICE on nfet_01v8, nfet_01v8_lvt (the comparator's latch inputs),
-pfet_01v8, res_high_po and cap_mim_m3_1. Both bridge arrays, with their trim banks and trim switches, are
-drawn common-centroid with dummy rings by a gdstk script, and the converter is simulated with
+the sub array with its inputs shorted. The circuits are SPICE on nfet_01v8, nfet_01v8_lvt (the
+comparator's latch inputs), pfet_01v8, res_high_po and cap_mim_m3_1. Both bridge arrays, with
+their trim banks and trim switches, are drawn common-centroid with dummy rings by a gdstk script, and the converter is simulated with
 that array extracted. The controller is SystemVerilog and runs inside ngspice through d_cosim and
 Verilator.
 
@@ -30,9 +30,10 @@ Verilator.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit CICOMMIT
-with an empty HOME, which took CITIME on 8 cores: `signoff run` on `signoff/cdac.toml` gave
-SIGNOFF PASS, and on `signoff/raja_bridge.toml` SIGNOFF OPEN with only the two rows of
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 1d09a44 with
+an empty HOME, which took 51 min 37 s on 8 cores (the first 20 minutes beside five crossing runs
+of the converter bench): `signoff run` on `signoff/cdac.toml` gave SIGNOFF PASS, and on
+`signoff/raja_bridge.toml` SIGNOFF OPEN with only the two rows of
 `signoff/pending` failed. The datasheet in `doc/` gives every figure of that run with its corner
 and source, the functions, the pins and the plots. The bridge arrays are the
 drawn and extracted layout (Magic, capacitance only) in every bench that contains them; the
@@ -45,16 +46,16 @@ worst is given.
 |---|---|---|---|---|---|
 | INL after trim, eight DC inputs, no mismatch | ±1 LSB | 0.43 LSB | tt | transistors | met |
 | INL after trim, every corner with the seeds | ±2 LSB | 0.49 LSB | ss_cold seed 2 | transistors | met |
-| codes across the 512 carry after trim, 27 inputs 0.25 LSB apart, every corner with the seeds | none missing, none wider than 1.5 LSB | none missing, widest 1.26 LSB | tt seed 2 | transistors | met |
+| codes across the 512 carry after trim, 27 inputs 0.25 LSB apart, every corner with the seeds | none missing, none wider than 1.5 LSB | none missing, widest 1.26 LSB | ff_hot seed 2 | transistors | met |
 | calibration time after reset release | ≤ 16 periods | 10, or 16 when the second search pair runs | every corner | transistors | met |
-| trim code with the inputs held 9 LSB apart either way, against shorted inputs | within 1 code | CALOFF | tt | transistors | met |
-| power at 500 kS/s with reference charge, without the controller, on the simulator's own time points | ≤ 30 µW | 7.10 µW | tt | transistors | met |
+| trim code with the inputs held 9 LSB apart either way, against shorted inputs | within 1 code | 3, 3 and 3: no shift | tt | transistors | met |
+| power at 500 kS/s with reference charge, without the controller, on the simulator's own time points | ≤ 30 µW | 7.11 µW | tt | transistors | met |
 | smallest and largest carry step after trim, 1000 calibrations under the comparator's noise at each of 30 offsets | 0.5 to 1.5 LSB | 0.64 to 1.48 LSB | ss_cold seed 1, ff_hot seed 2 | transistors, extracted array, calibration rule | met |
-| top-plate droop over one conversion | ≤ 0.25 LSB | DROOP LSB | ff_hot | transistors | met |
-| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.97 dB (60.19 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
+| top-plate droop over one conversion | ≤ 0.25 LSB | 0.0006 LSB | ff_hot | transistors | met |
+| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.97 dB (59.92 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
 | SNDR with each seed's own comparator offset curve and capacitors | ≥ 56 dB | 58.71 dB | ff_hot seed 2 | model | met |
-| full-code DNL after trim with each seed's comparator and capacitors | ±0.5 LSB | 0.20 LSB, no missing code | ff_hot seed 1 | model | met |
-| model codes against transistor codes | ±1 LSB | 0 LSB without mismatch, 1 LSB with the seeds | seeds at tt, ss_cold and ss_hot | model and transistors | met |
+| full-code DNL after trim with each seed's comparator and capacitors | ±0.5 LSB | 0.32 LSB, no missing code | tt seed 1 | model | met |
+| model codes against transistor codes | ±1 LSB | 0 LSB without mismatch and at slow, -40 C, 1.98 V, 1 LSB with the seeds | six of the eight seeds | model and transistors | met |
 | largest top-plate difference at the start of a decision that went against its sign | ≤ 0.25 LSB | 0 LSB | every corner, and slow, -40 C, 1.98 V | transistors | met |
 | comparator offset change from CM 0.75 to 0.15 V, eight seeds | ≤ 0.3 LSB | 0.104 LSB | ff_hot seed 6 | schematic | met |
 | comparator decision at 0.5 LSB, CM 0.1 to 0.8 V, eight seeds | ≤ 15 ns | 13.84 ns | ss_cold | schematic | met |
@@ -72,13 +73,25 @@ worst is given.
 
 The mean carry step against the trim code on the extracted array, at every corner and seed of
 the same run. The range straddles one LSB everywhere, a code moves the step by 0.20 to 0.22 LSB,
-and the calibration picks codes 2 to 4.
+and the calibration picks codes 2 to 5 over its 30000 noisy calibrations a corner and seed.
 
 ![the drawn bridge arrays](doc/cdac_layout.png)
 
 The two missed rows are budgets of the plan, not rows of the specification; each has four
 recorded design attempts (design notes) and is marked out of reach. They stay printed as unmet in
 `signoff/pending` with their best figures, which the test command prints.
+
+Outside CI, the crossings of the operating range (the Crossings page in `doc/`) show two misses
+that no CI row covers: at fast, 125 C, 1.98 V with high passives one seed's calibrations under
+noise pick a code that gives a 0.41 LSB carry step a few times in 30000, and at slow, -40 C,
+1.98 V one seed's widest code on the 512-carry ramp reads 1.502 LSB against 1.5 (six hits of a
+0.25 LSB ramp). At fast, -40 C, 1.62 V, which is not one of the crossings, the comparator's input
+capacitance reads 8.26 fF against its 8 fF budget.
+
+The CI run took 51 min 37 s against its 30-minute aim: 38 minutes of rows, set by the eight
+converter runs with mismatch (136 us each, 18 to 20 minutes while eight run at once), and 12.5
+minutes of planted faults, most of it the comparator fault, which reruns the 32 seeded
+comparator runs of its row on the two cores that signoff gives it.
 
 ## Set-up and use
 
