@@ -278,7 +278,8 @@ reading the cells, the benches, the controller and the flow, by plotting one con
 -40 C, 1.62 V, and by rerunning the comparator with more seeds, a staircase of inputs around
 mid-scale, the routed controller at four Liberty corners and the calibration rule under the
 comparator's noise. A second reading checked the plan's new parts (P1-P5) by hand calculation.
-Figures after "now" come from the run named in the README's results.
+The figures in the last column come from the CI run of commit 1d09a44 (``bash .ci/run`` on a
+clean clone with an empty HOME) that the README's results name.
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +307,8 @@ Figures after "now" come from the run named in the README's results.
      - Project rows ``cmp_offset_shift`` and ``cmp_decide_mismatch`` (comparator bench, eight
        seeds, every corner); ``sndr_seeds`` and ``dnl_seeds`` (model bench, fixed seeds);
        ``major_carry_codes`` and ``major_carry_width`` (adc bench, fixed seeds); planted fault
-       ``comparator_latch_input_size``; design notes, comparator
+       ``comparator_latch_input_size``; design notes, comparator. Now 0.104 LSB (ff_hot seed 6),
+       13.84 ns, 58.71 dB, 0.32 LSB, no code missing and the widest 1.26 LSB at the 512 carry
    * - S2
      - Kickback flipped late decisions at slow, -40 C, 1.98 V: decisions 0.62 LSB from balance
        went the wrong way, because the plate driver's pfet held its plate with Vsg = VREF while
@@ -316,7 +318,8 @@ Figures after "now" come from the run named in the README's results.
        between VSS and VREF, and the output nfet is sized for Vgs = VREF
      - Project rows ``kickback_sign`` (every corner) and ``kickback_sign_slow_high_supply``
        (adc post step, largest abs(TOPP - TOPN) at the start of a decision against its sign,
-       runs without mismatch); plate driver bench
+       runs without mismatch); plate driver bench. Now 0 LSB everywhere, and the model's codes
+       match the transistors' at slow, -40 C, 1.98 V
    * - S3
      - The routed controller timed with the ss_n40C_1v60 Liberty had -0.054 ns of setup slack;
        the flow timed ss_100C_1v60 only
@@ -326,7 +329,7 @@ Figures after "now" come from the run named in the README's results.
        footprints
      - Project rows ``ctrl_setup`` and ``ctrl_hold``, the worst over the four corners;
        ``tests/test_flow_reports.py`` (four corners, and a missing corner fails); design notes,
-       controller flow
+       controller flow. Now +0.081 ns setup (ss_n40C_1v60) and +0.172 ns hold
    * - S4
      - Calibration under the comparator's noise could pick a code that fails the carry row (0.27 %
        of calibrations at ff_hot, first seed); the carry bench calibrated without noise
@@ -334,13 +337,14 @@ Figures after "now" come from the run named in the README's results.
      - See P1
      - Carry bench: the rule under the corner's ``.noise`` figure from the same bench, 1000
        seeded calibrations at each of its 30 offsets, carry_min and carry_max the worst over all,
-       the trim error printed beside them (rows ``carry_min``, ``carry_max``)
+       the trim error printed beside them (rows ``carry_min``, ``carry_max``). Now 0.636 to
+       1.483 LSB; one crossing misses (Crossings page)
    * - S5
      - The power figure came from a 0.8 ns resample that aliased the switching spikes
      - C
      - Power is integrated on the simulator's own time points
      - ``tests/test_linearity.py`` (a 0.2 ns pulse of known charge, cut pulses, both orders,
-       garbled inputs fail); row ``power``
+       garbled inputs fail); row ``power``, now 7.11 uW at tt
    * - S6
      - The comparator's offset spread (sigma 2.4-2.5 LSB) reached the calibration's range: the
        offset code clamped at +-7 and both searches clipped beyond about +-7.9 LSB
@@ -349,7 +353,7 @@ Figures after "now" come from the run named in the README's results.
        toward the first pair's spread
      - Controller bench (``ctrl_sim``) with offsets to +-10.5 LSB; ``tests/test_calibration.py``;
        project row ``cal_offset_trim``: two transistor-level calibrations at tt with the inputs
-       held 9 LSB apart, one of each sign, against the run with shorted inputs
+       held 9 LSB apart, one of each sign, against the run with shorted inputs: codes 3, 3 and 3
    * - P1
      - Five to seven votes a trial still leave a pick of code 1 likelier than the carry bench's
        3e-5 at ff_hot (8e-5 with seven)
@@ -366,7 +370,8 @@ Figures after "now" come from the run named in the README's results.
      - No current source was added: S1's cause was the latch, and the tail stays a switch at
        ss_cold (20 mV under VDD when the latch starts, against 26 mV before) and a limit where
        there is headroom
-     - Project rows ``cmp_decide`` and ``cmp_decide_mismatch`` (ss_cold, CM 0.8 V)
+     - Project rows ``cmp_decide`` and ``cmp_decide_mismatch`` (ss_cold, CM 0.8 V): 13.42 and
+       13.84 ns
    * - P3
      - The extracted array alone gives a gain of 1.032 at ff_hot, so a 3 % row on the drawn core
        fails by construction
