@@ -230,7 +230,7 @@ no row saw it. A 5 mV gate offset on one device at a time, without mismatch, fou
 input pair's offset reached the input unchanged at every common mode, the reset devices not at
 all, but the latch input devices' offset reached it 0.22 times at CM 0.75 V and 0.67 times at
 0.15 V. At ff_hot the 2/0.3 um latch input devices started the latch only when DP or DN had
-reached 0.79 V, past the input pair's saturation edge (the common mode plus |Vtp|, about 0.7 V
+reached 0.79 V, past the input pair's saturation edge (the common mode plus the pfet threshold, about 0.7 V
 at CM 0.15 V), where the preamplifier's gain collapses. The pair's overdrive and leakage on the
 integrating nodes were ruled out. The latch input devices are now nfet_01v8_lvt 8/0.15 um, which
 start the latch with DP at 0.49 V (0.26 and 0.27 times at the two common modes), and the tail is
