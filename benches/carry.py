@@ -134,9 +134,8 @@ def weights(time, columns, vref):
 
 
 def calibration_noise(comparator, weights_p, weights_n, vcm, lsb):
-    """The comparator's rms noise in LSB at the common mode of the calibration's trials: at code 4
-    one side's main LSB and the other side's sub-DAC are down (the model's calibration_common)."""
-    common = vcm - (weights_p[4][3] + np.sum(weights_n[4][4:])) / 2
+    """The comparator's rms noise in LSB at the common mode of the calibration's trials."""
+    common = converter.trial_common(vcm, weights_p[4], weights_n[4])
     return float(comparator.noise_at(common)) / lsb, float(common)
 
 

@@ -218,8 +218,7 @@ class Converter:
                                common=self.vcm, reach=float(np.max(np.abs(self.comparator.offset))))
 
     def calibration_common(self):
-        weights_p, weights_n = self.plates(TRIM_CODES // 2)
-        return self.vcm - (weights_p[3] + np.sum(weights_n[4:])) / 2
+        return trial_common(self.vcm, *self.plates(TRIM_CODES // 2))
 
     @cached_property
     def calibration_array(self):
@@ -238,6 +237,12 @@ class Converter:
             noise = sigma * rng.standard_normal() if rng is not None else 0.0
             return difference + noise >= 0
         return calibration.calibrate_array(array, offset, decide)
+
+
+def trial_common(vcm, weights_p, weights_n):
+    """Top plates' common mode in a calibration trial at the middle trim code, from that code's
+    bit weights: one side's main LSB and the other side's sub-DAC are down."""
+    return vcm - (weights_p[3] + np.sum(weights_n[4:])) / 2
 
 
 def trim_widths(converter, steps_per_lsb=64):
