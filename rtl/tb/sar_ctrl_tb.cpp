@@ -795,39 +795,32 @@ void test_resets() {
     }
 }
 
-void test_calibration_sweep() {
-    tally.begin("calibration sweep");
-    for (int half = 3; half <= 11; ++half) {
+// calibrations on carry lines of ideal code half / 2, offsets step LSB apart, from -steps to steps
+void offset_sweep(int first_half, int last_half, int half_step, double step, int steps, bool in_figure) {
+    for (int half = first_half; half <= last_half; half += half_step) {
         double ideal = half / 2.0;
-        for (int step = -29; step <= 29; ++step) {
+        for (int index = -steps; index <= steps; ++index) {
             Bench bench;
             bench.array = carry_line(ideal);
-            bench.offset = step * lsb(0.05);
+            bench.offset = index * lsb(step);
             int64_t release = power_up(bench, false, 0);
             char label[64];
-            std::snprintf(label, sizeof label, "n* %.1f, o %+.2f LSB", ideal, step * 0.05);
+            std::snprintf(label, sizeof label, "n* %.1f, o %+.2f LSB", ideal, index * step);
             tally.check(bench.run_until_cal_done(release + 17 * kPeriod), "cal_done", "%s: never rose", label);
-            check_calibration(bench, release, bench.offset, label, true);
+            check_calibration(bench, release, bench.offset, label, in_figure);
         }
     }
+}
+
+void test_calibration_sweep() {
+    tally.begin("calibration sweep");
+    offset_sweep(3, 11, 1, 0.05, 29, true);
 }
 
 // the offset step's range: offsets to 10.5 LSB both ways, a quarter LSB apart
 void test_offset_range() {
     tally.begin("offset range");
-    for (int half = 4; half <= 10; half += 2) {
-        double ideal = half / 2.0;
-        for (int step = -42; step <= 42; ++step) {
-            Bench bench;
-            bench.array = carry_line(ideal);
-            bench.offset = step * lsb(0.25);
-            int64_t release = power_up(bench, false, 0);
-            char label[64];
-            std::snprintf(label, sizeof label, "n* %.1f, o %+.2f LSB", ideal, step * 0.25);
-            tally.check(bench.run_until_cal_done(release + 17 * kPeriod), "cal_done", "%s: never rose", label);
-            check_calibration(bench, release, bench.offset, label);
-        }
-    }
+    offset_sweep(4, 10, 2, 0.25, 42, false);
 }
 
 void named_calibration(const std::string &name, double ideal, double offset, bool in_figure = true,
