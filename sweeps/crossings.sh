@@ -2,7 +2,7 @@
 # usage: sweeps/crossings.sh [BENCH...], from the project's root
 # one signoff sim for each bench at each crossing; exits 1 if any run fails or misses a row
 
-benches=(bootstrap_switch delay_cell comparator plate_driver droop carry model adc)
+benches=(bootstrap_switch delay_cell comparator cmp_offset cmp_kickback plate_driver droop carry model adc)
 
 # corner, then the supply or temperature that it is moved to ("-" for none)
 crossings=(
