@@ -93,7 +93,10 @@ def deck(folder, vdd, vref, vcm, extra=()):
                   f"xdp{bit} d{bit} bp{bit} vref 0 vdd plate_driver", f"xdn{bit} d{bit} bn{bit} vref 0 vdd plate_driver"]
     plates = " ".join(f"bp{bit}" for bit in range(8, -1, -1)) + " " + " ".join(f"bn{bit}" for bit in range(8, -1, -1))
     lines += [f"xdac topp topn subp subn {plates} trim2 trim1 trim0 pre_b2 pre_b1 pre_b0 track_b vref vdd 0 cdac",
-              f".tran 0.5n {end:.15g}",
+              # steps of at most 4 ns: the weights are read 2 ns before and 90 ns after each
+              # switch, where the plates have settled; against 0.5 ns steps they moved by at most
+              # 4e-4 LSB at tt, and the deck took 13 s instead of 43
+              f".tran 0.5n {end:.15g} 0 4n",
               ".control", "run",
               "wrdata weights.dat v(topp) v(topn) v(subp) v(subn) v(xdac.tp0) v(xdac.tp1) v(xdac.tp2)"
               " v(xdac.tn0) v(xdac.tn1) v(xdac.tn2)",

@@ -30,7 +30,9 @@ xadc vdd 0 vref inp inn clk rst_n trim_ovr trim_in2 trim_in1 trim_in0 d9 d8 d7 d
 + input_delay=10p core_delay=10p output_ramp=100p
 
 .save v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.valid) v(xadc.dly_in) v(xadc.dly_out)
-.tran 1n 11u
+* steps of at most 4 ns, as in the converter bench: the edges that matter here are the
+* controller's, which ngspice steps to itself; at tt every figure came out as with 1 ns steps
+.tran 1n 11u 0 4n
 
 .control
 run
