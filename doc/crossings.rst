@@ -161,8 +161,13 @@ Comparator
 
 Bench ``comparator`` with the redesigned latch (nfet_01v8_lvt 8/0.15 um input devices, 3/1 um
 tail), from ``sweeps/crossings.sh comparator droop`` on 25 December 2026: the nominal comparator
-and the eight fixed mismatch seeds at each crossing (the seeds' worst decision and worst offset
-change from CM 0.75 to 0.15 V).
+and the eight fixed mismatch seeds at each crossing (the seeds' worst decision). The comparator
+deck has since been split in three, each deck with only the instance it needs: the energy and
+residue columns come from bench ``cmp_kickback`` and the offset change from CM 0.75 to 0.15 V
+(the seeds' worst) from bench ``cmp_offset``, both from ``sweeps/crossings.sh cmp_offset
+cmp_kickback`` on 25 December 2026 after the split. Energy and offset change read as before the
+split; the residue, now taken with the inputs 2 LSB from zero instead of from the trip point of
+another instance, moved by at most 0.00002 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +187,7 @@ change from CM 0.75 to 0.15 V).
      - 1.72
      - 0.120
      - 0.680
-     - 0.00001
+     - 0.00003
      - 7.19
      - 0.091
    * - ff_hot, vdd=1.62
@@ -191,7 +196,7 @@ change from CM 0.75 to 0.15 V).
      - 2.47
      - 0.236
      - 0.544
-     - 0.00007
+     - 0.00006
      - 7.82
      - 0.078
    * - ff_hot, temp=-40
@@ -200,7 +205,7 @@ change from CM 0.75 to 0.15 V).
      - 1.40
      - 0.149
      - 0.712
-     - 0.00002
+     - 0.00001
      - 7.86
      - 0.065
    * - ss_cold_passives_low
@@ -209,7 +214,7 @@ change from CM 0.75 to 0.15 V).
      - 3.22
      - 0.104
      - 0.406
-     - 0.00006
+     - 0.00005
      - 7.64
      - 0.065
    * - ff_hot_passives_high
@@ -218,7 +223,7 @@ change from CM 0.75 to 0.15 V).
      - 1.70
      - 0.254
      - 0.908
-     - 0.00002
+     - 0.00003
      - 7.48
      - 0.104
 
@@ -320,7 +325,9 @@ that its own ``.noise`` run gives at that crossing; each cell gives the range ov
 samples, the step figures are the worst over all 30000 calibrations, and the expected failures
 are the rule's exact count of calibrations that break a carry row. The capacitor corner moves
 the MIM against the wiring that the extraction fixes, so the ideal code follows ``cap`` and not
-the transistors.
+the transistors. These runs took the bit weights with steps of at most 0.5 ns; the carry deck now
+steps up to 4 ns, which moved every weight by at most 4e-4 LSB at tt (design notes, bridge array
+and carry bench), and the crossings were not rerun for it.
 
 .. list-table::
    :header-rows: 1

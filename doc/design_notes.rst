@@ -129,6 +129,11 @@ KLayout's deck wants via3 0.14 um from a capm, where Magic wants 0.08 um, and th
 rule of 1.2 um caught a via stack 4 nm short of it. The via tabs now sit 0.24 um from the capm's
 edge and the ring was moved out by 0.1 um.
 
+The carry deck held steps of at most 0.5 ns over its 20 us: 43 s a run at tt, in 20 runs of CI
+(the carry bench and every model run). Its weights are read 2 ns before and 90 ns after each
+switch, where the plates have settled, so it now steps up to 4 ns: against 0.5 ns every weight
+moved by at most 4e-4 LSB at tt (2.4e-4 with 2 ns steps), and a run takes 13 s.
+
 Converter bench
 ---------------
 
@@ -164,6 +169,8 @@ votes a calibration trial and the plate drivers' gate stage, a run took 14 minut
 with the seeds while eight ran at once. Between the bit cycles ngspice held 1 ns steps (40 % of
 the points at tt); with steps of up to 4 ns the tt run gave the same codes, flip steps and
 offsets and 7.106 against 7.099 uW.
+The edge bench held 1 ns steps too; with up to 4 ns its run at tt gave every code, decision
+count and DONE as before.
 
 At slow, -40 C, 1.98 V (a crossing) the second seed's widest code on the ramp had six hits,
 1.502 LSB against ``major_carry_width``'s 1.5, while the carry bench gives that seed's largest
@@ -271,6 +278,24 @@ energy a decision rose to 0.585 pJ at tt (0.907 at ff_hot), against the 0.6 pJ b
 Deck runs outside signoff drew other mismatch than the signoff runs until ``SPICE_USERINIT_DIR``
 pointed at a run's spice folder (``ngbehavior=hsa``), which the mechanism study above needed to
 reproduce a seed.
+
+CI took 51 min 37 s at 1d09a44 against its 30 minutes, and the comparator deck was the largest
+cause after the converter's own runs. ngspice simulates every instance of a deck in every
+transient, and the deck held three: the decision instance, the kickback instance with its two
+16-unit arrays, and the frozen noise instance. Its 70 transients of trip search took 30 s where
+the decision instance alone takes 6 s (tt, one run on an idle machine), and the deck ran 57 times
+in CI: 37 runs of its own (32 of them seeded), and once in every model and carry run. The planted
+latch-size fault then reran the 32 seeded runs on the two cores that signoff gives a fault: most
+of the 12.5 minutes of planted faults. The deck is now three: ``comparator`` (the decision and
+noise instances, which the model and carry benches also run), ``cmp_offset`` (the decision
+instance alone, its trip points at CM 0.75 and 0.15 V: the seeded offset-change row, 3 s a run)
+and ``cmp_kickback`` (the kickback instance: residue and energy). The comparator bench at tt with
+its eight seeds and its crossing run took 34 s on eight cores (172 s before the split, while five
+other benches ran beside it), and the three faults on the comparator now rerun ``cmp_offset`` or
+``cmp_kickback``. The kickback instance used the decision instance's trip points, which are not
+its own under mismatch; without mismatch the trip lies within 0.01 LSB of zero, so its inputs are
+now 2 LSB apart about zero: at tt and the crossings the residue moved by at most 0.00002 LSB and
+the energy by less than 0.001 pJ.
 
 Calibration
 -----------
