@@ -124,7 +124,7 @@ Figures
 -------
 
 Every figure comes from one run of the project's CI (``bash .ci/run`` on a clean clone of commit
-1d09a44, with an empty HOME, 51 min 37 s on 8 cores), which ran ``signoff run`` on
+1ee5969, with an empty HOME, 25 min 44 s on 8 cores), which ran ``signoff run`` on
 ``signoff/cdac.toml`` (SIGNOFF PASS) and on ``signoff/raja_bridge.toml`` (SIGNOFF OPEN, with
 only the two rows of the
 pending list failed), at the four corners above and, where a row asks for it, with the two fixed mismatch
@@ -176,7 +176,7 @@ Converter
      - transistors, extracted array
    * - INL with the trim override at code 0, printed
      -
-     - 0.43 LSB at tt
+     - 1.13 LSB at tt
      - tt
      - transistors, extracted array
    * - offset, untrimmed, printed
@@ -224,8 +224,8 @@ Converter
      - transistors, extracted array, calibration rule
    * - largest carry step after trim, the same
      - ≤ 1.5 LSB
-     - 1.48 LSB
-     - ff_hot, seed 2
+     - 1.39 LSB (1.48 in the CI run of 1d09a44 from one pick in 30000, README)
+     - tt, seed 2
      - transistors, extracted array, calibration rule
    * - largest top-plate difference at the start of a decision that went against its sign, no
        mismatch
@@ -235,7 +235,7 @@ Converter
      - transistors, extracted array
    * - mean carry step at trim code 0 and code 7
      - < 1 and > 1 LSB
-     - 0.37 and 1.61 LSB
+     - 0.35 and 1.62 LSB
      - ff_hot seed 1 and ss_hot seed 2
      - transistors, extracted array
    * - top-plate droop over one conversion at full scale
@@ -245,7 +245,7 @@ Converter
      - transistors, extracted array
    * - SNDR, -0.5 dBFS near-Nyquist sine (249.9 kHz), 4096 samples
      - ≥ 56 dB
-     - 58.97 dB (59.92 dB at tt)
+     - 58.97 dB (59.91 dB at tt)
      - ff_hot
      - model
    * - SNDR, each fixed seed with its own comparator offset curve and capacitors
@@ -275,7 +275,7 @@ Converter
      - model
    * - full-code DNL after trim, each fixed seed with its own comparator and capacitors
      - ±0.5 LSB
-     - 0.32 LSB, no missing code
+     - 0.33 LSB, no missing code
      - tt, seed 1
      - model
    * - full-code INL and DNL after trim, printed
@@ -295,7 +295,7 @@ Converter
      - model
    * - trim code against the ideal code, 100 calibrations under noise, printed
      -
-     - within 1.12 codes (0.26 to 0.62 on average)
+     - within 1.12 codes (0.26 to 0.63 on average)
      - ff_hot
      - model
    * - the same over 100 mismatch draws, one calibration each, printed
@@ -496,11 +496,14 @@ The flow's power assumes that VALID and DLY_OUT switch every 20 ns all the time;
 conversion they switch about ten times in 2 µs, so the controller draws several times less.
 Its layout is 123.9 × 123.9 µm with 660 cells besides the taps.
 
-The planted faults are each caught by the row they aim at: a comparator latch device with its
-gate on its own drain (``cmp_energy``), one of the comparator's latch input devices left at its
-earlier 2/0.3 um regular-threshold size while its twin is the new one (``cmp_offset_shift``), an input device of the comparator with its body on its
-source (``sndr``: the model reads an offset of about 100 mV along the common mode), the bridge
-drawn at unit size (LVS of the drawn array) and the controller's trim register left out of
+The planted faults are each caught by the row they aim at: a comparator latch device with its gate
+on its own drain (``cmp_energy``, on the kickback bench), one of the comparator's latch input
+devices left at its earlier 2/0.3 um regular-threshold size while its twin is the new one
+(``cmp_offset_shift``, on the offset bench), an input device of the comparator with its body on
+its source (``cmp_offset_shift`` too: 17.2 to 17.7 LSB over the eight seeds at tt in a trial run
+of the offset bench; it was aimed at ``sndr`` before, where the model read an offset of about 100
+mV along the common mode, but the model bench's four runs took longer than CI could spare), the
+bridge drawn at unit size (LVS of the drawn array) and the controller's trim register left out of
 reset (``ctrl_reset``).
 
 Plots

@@ -295,7 +295,12 @@ other benches ran beside it), and the three faults on the comparator now rerun `
 ``cmp_kickback``. The kickback instance used the decision instance's trip points, which are not
 its own under mismatch; without mismatch the trip lies within 0.01 LSB of zero, so its inputs are
 now 2 LSB apart about zero: at tt and the crossings the residue moved by at most 0.00002 LSB and
-the energy by less than 0.001 pJ.
+the energy by less than 0.001 pJ. With the noise instance second in the deck instead of third, the
+seeded runs draw its mismatch afresh: at ff_hot with the second seed the calibration noise went
+from 0.2602 to 0.2596 LSB, and the one calibration in 30000 that had picked code 5 (a carry step
+of 1.48 LSB) picks code 4, so ``carry_max`` reads 1.39 LSB at its worst; the carry bench run with
+the old deck gives 1.48 again. The rule's expected count of failing picks there is 0.0012 either way. CI
+then took 25 min 44 s (commit 1ee5969).
 
 Calibration
 -----------

@@ -5,7 +5,8 @@ The plan was reviewed once before design work, by reading and hand calculation, 
 later by reading only, a third time after the first landing, by reading the netlists, the
 benches and one conversion's waveforms and by rerunning some benches, and a fourth time while
 the model's agreement and the controller's flow were built, and a fifth time once every row was
-met on the fixed seeds, with more seeds and the plan's new parts. Each finding is listed with the case that fails, its severity
+met on the fixed seeds, with more seeds and the plan's new parts, and a sixth time before the
+robust converter's issue was closed. Each finding is listed with the case that fails, its severity
 (A blocks the specification, B costs a row, C costs margin), the fix and the run that now covers
 it. Figures quoted here come from the runs named in the last column; rows that are not yet
 covered say so.
@@ -64,7 +65,7 @@ First review
      - B
      - Residue at most 0.1 LSB after nine one-way decide-reset cycles; every comparator node is
        reset each cycle
-     - Comparator bench (``residue_lsb``, project row ``cmp_residue``); adc bench at every corner
+     - Kickback bench (``residue_lsb``, project row ``cmp_residue``); adc bench at every corner
        (``inl_typ``, ``model_match_typ``, ``model_match_corners``); the kickback during a
        decision is M1
    * - DR7
@@ -278,8 +279,10 @@ reading the cells, the benches, the controller and the flow, by plotting one con
 -40 C, 1.62 V, and by rerunning the comparator with more seeds, a staircase of inputs around
 mid-scale, the routed controller at four Liberty corners and the calibration rule under the
 comparator's noise. A second reading checked the plan's new parts (P1-P5) by hand calculation.
-The figures in the last column come from the CI run of commit 1d09a44 (``bash .ci/run`` on a
-clean clone with an empty HOME) that the README's results name.
+The figures in the last column come from the CI run of commit 1ee5969 (``bash .ci/run`` on a
+clean clone with an empty HOME) that the README's results name; the rows of the comparator's
+offset change, residue and energy are now on benches of their own (``cmp_offset``,
+``cmp_kickback``).
 
 .. list-table::
    :header-rows: 1
@@ -304,11 +307,11 @@ clean clone with an empty HOME) that the README's results name.
        ss_cold; no bias was added. The model takes each seed's own comparator curve and
        capacitors, and its 100 draws draw an offset curve from the eight-seed covariance. The
        adc bench's seeded runs convert a 0.25 LSB ramp across the 512 carry after trim
-     - Project rows ``cmp_offset_shift`` and ``cmp_decide_mismatch`` (comparator bench, eight
-       seeds, every corner); ``sndr_seeds`` and ``dnl_seeds`` (model bench, fixed seeds);
-       ``major_carry_codes`` and ``major_carry_width`` (adc bench, fixed seeds); planted fault
-       ``comparator_latch_input_size``; design notes, comparator. Now 0.104 LSB (ff_hot seed 6),
-       13.84 ns, 58.71 dB, 0.32 LSB, no code missing and the widest 1.26 LSB at the 512 carry
+     - Project rows ``cmp_offset_shift`` (offset bench) and ``cmp_decide_mismatch``
+       (comparator bench), eight seeds, every corner; ``sndr_seeds`` and ``dnl_seeds`` (model
+       bench, fixed seeds); ``major_carry_codes`` and ``major_carry_width`` (adc bench, fixed
+       seeds); planted fault ``comparator_latch_input_size``; design notes, comparator. Now 0.104 LSB (ff_hot seed 6),
+       13.84 ns, 58.71 dB, 0.33 LSB, no code missing and the widest 1.26 LSB at the 512 carry
    * - S2
      - Kickback flipped late decisions at slow, -40 C, 1.98 V: decisions 0.62 LSB from balance
        went the wrong way, because the plate driver's pfet held its plate with Vsg = VREF while
@@ -338,7 +341,9 @@ clean clone with an empty HOME) that the README's results name.
      - Carry bench: the rule under the corner's ``.noise`` figure from the same bench, 1000
        seeded calibrations at each of its 30 offsets, carry_min and carry_max the worst over all,
        the trim error printed beside them (rows ``carry_min``, ``carry_max``). Now 0.636 to
-       1.483 LSB; one crossing misses (Crossings page)
+       1.389 LSB (1.483 in the run of 1d09a44: one pick of code 5 in 30000 at ff_hot, second
+       seed, which the noise instance's new mismatch draw no longer gives; README); one crossing
+       misses (Crossings page)
    * - S5
      - The power figure came from a 0.8 ns resample that aliased the switching spikes
      - C
@@ -392,3 +397,46 @@ clean clone with an empty HOME) that the README's results name.
      - The macro's transistor-level conversion becomes a recorded make target; CI keeps the
        controller in d_cosim
      - Not yet covered: it comes with the assembled macro, which is not built yet
+
+
+Review of the robust converter
+------------------------------
+
+Main at dd41d97, before its issue was closed: a clean-clone CI with an empty HOME (with twelve
+review runs beside it) and the mid-scale staircase of the built specification's review, at ff_hot
+and ss_cold with seeds 1 to 6, were run; the comparator, plate driver, controller and benches
+were read, and one conversion at ss_cold was plotted. The staircase lost no code in any of the
+twelve runs, so S1 held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 4 30 30
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - T1
+     - The ``out_of_reach`` entries of ``switch_junctions`` and ``cmp_noise_hot`` are sentences,
+       not records, so every run prints that there is no file
+     - B
+     - One short record file an attempt (the change as a diff against the cell, and the figures
+       it gave with the run that made them), named in the row
+     - Not yet covered: it belongs to the work on the comparator's quiet mode, which is not
+       built yet
+   * - T2
+     - CI took 46 to 52 minutes against 30: the seeded converter runs set the rows' time, and
+       the comparator fault reran the 32 seeded runs of its row on two cores
+     - B
+     - The comparator deck is split so that a transient simulates only the instance it needs
+       (every transient had simulated all three instances, four times the cost of the trip
+       search); the offset change along the common mode is a bench of its own
+       (``cmp_offset``, 3 s a run), and the three comparator faults rerun ``cmp_offset`` or
+       ``cmp_kickback``; the carry and edge decks step up to 4 ns. The seeded converter runs
+       are unchanged: each of their
+       parts is a row's (the untrimmed pass the offset and the model's agreement, the
+       calibration, the trimmed pass the INL, the servo and 0.25 LSB ramp the major carry)
+     - The CI run of commit 1ee5969 (``bash .ci/run`` on a clean clone with an empty HOME,
+       nothing else running): 25 min 44 s, of which 24 min 20 s of rows and 43 s of planted
+       faults, all five caught; design notes, comparator

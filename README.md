@@ -30,9 +30,8 @@ Verilator.
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 1d09a44 with
-an empty HOME, which took 51 min 37 s on 8 cores (the first 20 minutes beside five crossing runs
-of the converter bench): `signoff run` on `signoff/cdac.toml` gave SIGNOFF PASS, and on
+Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 1ee5969 with
+an empty HOME, which took 25 min 44 s on 8 cores with nothing else running: `signoff run` on `signoff/cdac.toml` gave SIGNOFF PASS, and on
 `signoff/raja_bridge.toml` SIGNOFF OPEN with only the two rows of
 `signoff/pending` failed. The datasheet in `doc/` gives every figure of that run with its corner
 and source, the functions, the pins and the plots. The bridge arrays are the
@@ -50,11 +49,11 @@ worst is given.
 | calibration time after reset release | ≤ 16 periods | 10, or 16 when the second search pair runs | every corner | transistors | met |
 | trim code with the inputs held 9 LSB apart either way, against shorted inputs | within 1 code | 3, 3 and 3: no shift | tt | transistors | met |
 | power at 500 kS/s with reference charge, without the controller, on the simulator's own time points | ≤ 30 µW | 7.11 µW | tt | transistors | met |
-| smallest and largest carry step after trim, 1000 calibrations under the comparator's noise at each of 30 offsets | 0.5 to 1.5 LSB | 0.64 to 1.48 LSB | ss_cold seed 1, ff_hot seed 2 | transistors, extracted array, calibration rule | met |
+| smallest and largest carry step after trim, 1000 calibrations under the comparator's noise at each of 30 offsets | 0.5 to 1.5 LSB | 0.64 to 1.39 LSB | ss_cold seed 1, tt seed 2 | transistors, extracted array, calibration rule | met |
 | top-plate droop over one conversion | ≤ 0.25 LSB | 0.0006 LSB | ff_hot | transistors | met |
-| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.97 dB (59.92 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
+| SNDR, -0.5 dBFS sine at 249.9 kHz | ≥ 56 dB (59 stretch) | 58.97 dB (59.91 at tt) | ff_hot | model | met (stretch missed at ff_hot) |
 | SNDR with each seed's own comparator offset curve and capacitors | ≥ 56 dB | 58.71 dB | ff_hot seed 2 | model | met |
-| full-code DNL after trim with each seed's comparator and capacitors | ±0.5 LSB | 0.32 LSB, no missing code | tt seed 1 | model | met |
+| full-code DNL after trim with each seed's comparator and capacitors | ±0.5 LSB | 0.33 LSB, no missing code | tt seed 1 | model | met |
 | model codes against transistor codes | ±1 LSB | 0 LSB without mismatch and at slow, -40 C, 1.98 V, 1 LSB with the seeds | six of the eight seeds | model and transistors | met |
 | largest top-plate difference at the start of a decision that went against its sign | ≤ 0.25 LSB | 0 LSB | every corner, and slow, -40 C, 1.98 V | transistors | met |
 | comparator offset change from CM 0.75 to 0.15 V, eight seeds | ≤ 0.3 LSB | 0.104 LSB | ff_hot seed 6 | schematic | met |
@@ -88,10 +87,20 @@ noise pick a code that gives a 0.41 LSB carry step a few times in 30000, and at 
 0.25 LSB ramp). At fast, -40 C, 1.62 V, which is not one of the crossings, the comparator's input
 capacitance reads 8.26 fF against its 8 fF budget.
 
-The CI run took 51 min 37 s against its 30-minute aim: 38 minutes of rows, set by the eight
-converter runs with mismatch (136 us each, 18 to 20 minutes while eight run at once), and 12.5
-minutes of planted faults, most of it the comparator fault, which reruns the 32 seeded
-comparator runs of its row on the two cores that signoff gives it.
+The CI run took 25 min 44 s against its 30-minute aim: about 2 minutes of set-up and tests,
+24 min 20 s of rows and 43 s of planted faults. The eight converter runs with mismatch (136 us
+each, 9.5 to 11.5 minutes a run) and the five without (about 5 minutes) are two thirds of the rows'
+work. The calibration-offset run (7 minutes) started last, because signoff started the benches in
+the order of their rows, and it set the end. The comparator's decks each hold only the instance they
+need, so the faults on the comparator rerun decks of seconds.
+
+The largest carry step read 1.48 LSB in the CI run of 1d09a44 and reads 1.39 LSB now, with no
+change to the array or the rule: that figure came from one calibration in 30000 at ff_hot, second
+seed, that picked code 5. The comparator deck's split changed the mismatch draw of its noise
+instance, and the calibration noise at that corner and seed from 0.2602 to 0.2596 LSB, and with it
+that one pick (the carry bench at ff_hot run with the old deck gives 1.48 again). The rule's exact
+count of calibrations expected on a failing code, which the carry bench prints beside it, is
+0.0012 of 30000 there either way.
 
 ## Set-up and use
 
@@ -109,8 +118,8 @@ On a fresh machine, these two commands do all the set-up:
 | `make test` | builds the array's GDS and a fresh copy of its netlist, runs the pytest tests of the measurement code, then `signoff run` on every configuration in `signoff/` (the drawn array alone, then the converter), prints `signoff/pending` and fails on SIGNOFF FAIL |
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner (`adc`, `cal_offset`, `edge`,
-`carry`, `bootstrap_switch`, `droop`, `comparator`, `plate_driver`, `delay_cell`, `model`,
-`ctrl_sim`, `ctrl_reset`, `ctrl_flow`). The `cal_offset` bench calibrates three times on
+`carry`, `bootstrap_switch`, `droop`, `comparator`, `cmp_offset`, `cmp_kickback`,
+`plate_driver`, `delay_cell`, `model`, `ctrl_sim`, `ctrl_reset`, `ctrl_flow`). The `cal_offset` bench calibrates three times on
 transistors at tt, with shorted inputs and with the inputs held 9 LSB apart either way, which the
 comparator sees as offset. The `edge` bench shows
 the over-range and cut-conversion behaviour in one short run: inputs of +1.4 V and -1.4 V clip
