@@ -1,6 +1,6 @@
 comparator kickback: residue on floating top plates after nine one-way decisions, and energy
 * a deck of its own: beside the comparator bench's instances this one, with its arrays, made every
-* transient of their trip search cost twice as much
+* transient of their trip search cost 2.4 times as much (tt)
 
 * supplies
 vsupply vddsrc 0 {vdd}

@@ -1,7 +1,7 @@
 comparator: trip points along the common mode, decision time, input capacitance and noise
 * the kickback residue and energy (cmp_kickback.sp) and the offset change along the common mode
 * (cmp_offset.sp) are decks of their own: every transient here simulates every instance of the
-* deck, and with the residue's instance beside these two the trip search took four times as long
+* deck, and with the residue's instance beside these two the trip search took 2.4 times as long
 
 * supplies
 vsupply vddsrc 0 {vdd}

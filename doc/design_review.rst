@@ -430,8 +430,8 @@ twelve runs, so S1 held.
        the comparator fault reran the 32 seeded runs of its row on two cores
      - B
      - The comparator deck is split so that a transient simulates only the instance it needs
-       (every transient had simulated all three instances, four times the cost of the trip
-       search); the offset change along the common mode is a bench of its own
+       (every transient had simulated all three instances: 30 s of trip search at tt where the
+       decision instance alone takes 6 s); the offset change along the common mode is a bench of its own
        (``cmp_offset``, 3 s a run), and the three comparator faults rerun ``cmp_offset`` or
        ``cmp_kickback``; the carry and edge decks step up to 4 ns. The seeded converter runs
        are unchanged: each of their
