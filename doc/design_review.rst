@@ -431,12 +431,12 @@ twelve runs, so S1 held.
      - B
      - The comparator deck is split so that a transient simulates only the instance it needs
        (every transient had simulated all three instances: 30 s of trip search at tt where the
-       decision instance alone takes 6 s); the offset change along the common mode is a bench of its own
-       (``cmp_offset``, 3 s a run), and the three comparator faults rerun ``cmp_offset`` or
-       ``cmp_kickback``; the carry and edge decks step up to 4 ns. The seeded converter runs
-       are unchanged: each of their
-       parts is a row's (the untrimmed pass the offset and the model's agreement, the
-       calibration, the trimmed pass the INL, the servo and 0.25 LSB ramp the major carry)
+       decision instance alone takes 6 s); the offset change along the common mode is a bench of
+       its own (``cmp_offset``, 3 s a run), and the three comparator faults rerun ``cmp_offset``
+       or ``cmp_kickback``; the carry and edge decks step up to 4 ns. The seeded converter runs
+       are unchanged: each of their parts is a row's (the untrimmed pass the offset and the
+       model's agreement, the calibration, the trimmed pass the INL, the servo and 0.25 LSB ramp
+       the major carry)
      - The CI run of commit 1ee5969 (``bash .ci/run`` on a clean clone with an empty HOME,
        nothing else running): 25 min 44 s, of which 24 min 20 s of rows and 43 s of planted
        faults, all five caught; design notes, comparator
