@@ -83,7 +83,6 @@ op
 let supply = v(vddsrc)
 let half = supply/2
 let lsb = 2*v(vrefsrc)/1024
-set supply = "$&supply"
 set half = "$&half"
 set lsb = "$&lsb"
 destroy all

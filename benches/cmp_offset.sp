@@ -13,15 +13,13 @@ creference vref 0 100n
 * the comparator on its sampled top plates
 vreset1 rstsrc1 0 pwl(0 {vdd} 2n {vdd} 3n 0)
 rreset1 rstsrc1 rst1 50
-vinp1 srcp1 0 dc {vcm} ac 1
+vinp1 srcp1 0 dc {vcm}
 vinn1 srcn1 0 {vcm}
 rinp1 srcp1 inp1 100
 rinn1 srcn1 inn1 100
 xplatep1 inp1 0 sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 xplaten1 inn1 0 sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-vsensep1 inp1 pinp1 0
-vsensen1 inn1 pinn1 0
-x1 pinp1 pinn1 rst1 outp1 outn1 valid1 vdd 0 comparator
+x1 inp1 inn1 rst1 outp1 outn1 valid1 vdd 0 comparator
 cbridgep1 outp1 0 5f
 cbridgen1 outn1 0 5f
 cbridgev1 valid1 0 5f
@@ -33,7 +31,6 @@ op
 let supply = v(vddsrc)
 let half = supply/2
 let lsb = 2*v(vrefsrc)/1024
-set supply = "$&supply"
 set half = "$&half"
 set lsb = "$&lsb"
 destroy all
