@@ -33,7 +33,8 @@ Verilator.
 Every figure below comes from one run of `bash .ci/run` on a clean clone of commit 1ee5969 with
 an empty HOME, which took 25 min 44 s on 8 cores with nothing else running: `signoff run` on `signoff/cdac.toml` gave SIGNOFF PASS, and on
 `signoff/raja_bridge.toml` SIGNOFF OPEN with only the two rows of
-`signoff/pending` failed. The datasheet in `doc/` gives every figure of that run with its corner
+`signoff/pending` failed. A second such run, of commit 667d397 (the split decks without
+their unused sources), gave the same table of rows in 25 min 41 s. The datasheet in `doc/` gives every figure of that run with its corner
 and source, the functions, the pins and the plots. The bridge arrays are the
 drawn and extracted layout (Magic, capacitance only) in every bench that contains them; the
 other blocks are schematics with junction areas and estimated wire loads. Corners are tt (1.8 V,
