@@ -15,7 +15,10 @@ Conversion
    The sampling switches track while CLK is high. When CLK falls the controller makes ten
    decisions, timed by the comparator's VALID and the bit-cycle delay cell, and switches one
    bottom plate down after each of the first nine. DOUT[9:0] holds the code from DONE's rise
-   until the next conversion ends, and DONE falls when CLK rises.
+   until the next conversion ends, and DONE falls when CLK rises. CLK is high for 500 ns and
+   low for 1.5 µs in every run of the figures, apart from the one conversion that the edge bench
+   cuts short on purpose. With a shorter low time, such as a 50 % duty cycle, conversions at
+   slow, -40 C, 1.62 V fail on some mismatch draws, because CLK rises before the tenth decision.
 
 Calibration after reset
    When RST_N rises with TRIM_OVR low, the controller spends one CLK period measuring the
@@ -67,7 +70,7 @@ Pins
      - differential input, ±1.2 V differential around 0.75 V
    * - CLK
      - input
-     - sample clock, 500 kHz, high while tracking
+     - sample clock, 500 kHz, high for 500 ns (tracking) and low for 1.5 µs (converting)
    * - RST_N
      - input
      - reset, active low, asynchronous; calibration follows its release

@@ -440,3 +440,9 @@ twelve runs, so S1 held.
      - The CI run of commit 1ee5969 (``bash .ci/run`` on a clean clone with an empty HOME,
        nothing else running): 25 min 44 s, of which 24 min 20 s of rows and 43 s of planted
        faults, all five caught; design notes, comparator
+   * - T3
+     - CLK was given as 500 kHz alone; with 1 µs low (50 %) some ss_cold draws lose the tenth
+       decision (issue 20's runs, not rerun)
+     - C
+     - README and datasheet give 500 ns high, 1.5 µs low
+     - Documents; no run

@@ -131,10 +131,13 @@ it is correct, with the controller's bridges at 10 ps. `make layout` draws the a
 
 ## Operation
 
-The converter tracks while CLK is high and converts after CLK falls. DONE rises when the code
-is ready and falls when CLK rises again. DOUT holds the code until the next conversion ends. A
-conversion that CLK cuts short still raises DONE, with its undecided bits set to the middle of
-the range that is left. Inputs beyond full scale give 0 or 1023.
+The converter tracks while CLK is high and converts after CLK falls. CLK is high for 500 ns and
+low for 1.5 µs in every run of the results, apart from the one conversion that the `edge` bench
+cuts short on purpose. With a shorter low time, such as a 50 % duty cycle, conversions at slow,
+-40 C, 1.62 V fail on some mismatch draws, because CLK rises before the tenth decision. DONE
+rises when the code is ready and falls when CLK rises again. DOUT holds the code until the next
+conversion ends. A conversion that CLK cuts short still raises DONE, with its undecided bits set
+to the middle of the range that is left. Inputs beyond full scale give 0 or 1023.
 
 RST_N may be pulled low at any time. Hold it low for at least two CLK periods after power-up,
 because the sampling switches' boost capacitors charge during the first tracking phases. After
@@ -147,7 +150,7 @@ results). With TRIM_OVR high the controller skips the search and uses TRIM_IN.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | input | 1.2 V reference |
 | INP, INN | input | differential input, full scale ±1.2 V differential |
-| CLK | input | sample clock, 500 kHz, high while tracking |
+| CLK | input | sample clock, 500 kHz, high for 500 ns (tracking) and low for 1.5 µs (converting) |
 | RST_N | input | reset, low active; calibration follows its release |
 | TRIM_OVR, TRIM_IN[2:0] | input | load TRIM_IN instead of searching |
 | DOUT[9:0], DONE | output | code and its strobe |
