@@ -92,13 +92,10 @@ The CI run of 1ee5969 took 25 min 44 s against its 30-minute aim: about 2 minute
 tests, 24 min 20 s of rows and 43 s of planted faults. The eight converter runs with mismatch (136
 us each, 9.5 to 11.5 minutes a run) and the five without (about 5 minutes) are two thirds of the
 rows' work. The comparator's decks each hold only the instance they need, so the faults on the
-comparator rerun decks of seconds. The same decks now run about twice as slow on this machine: two
-clean-clone CI runs of 8352815 took 58 min 29 s and 82 min 14 s, and the landing run of that commit
-ended after 83 minutes with its rows failed. In a run of its rows alone (69 min 40 s, outside CI)
-the seeded converter runs took 30 to 37 minutes against the bench's former 40-minute limit, which
-is now 90, and the calibration-offset run (16 minutes) started last and set the end; its row now
-comes first of the project's rows, so that it starts earlier. The 30-minute aim is missed and
-stands in `signoff/pending`.
+comparator rerun decks of seconds. The same decks now run about twice as slow on this machine:
+clean-clone CI runs took 58 min 29 s and 82 min 14 s (8352815) and 65 min 26 s (da49032), so the
+30-minute aim is missed and stands in `signoff/pending`. The design notes, section Converter bench,
+give the time-out that this caused and its fix.
 
 The largest carry step read 1.48 LSB in the CI run of 1d09a44 and reads 1.39 LSB now, with no
 change to the array or the rule: that figure came from one calibration in 30000 at ff_hot, second
