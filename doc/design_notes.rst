@@ -174,12 +174,12 @@ count and DONE as before.
 
 The landing CI of 8352815 ended after 83 minutes with SIGNOFF FAIL on its rows, where two
 clean-clone runs of the same commit had given SIGNOFF OPEN; the part of its output on record
-names no failed row. The same decks now run about twice as slow on this machine (the converter
-bench alone at tt 8 min 36 s against about 4), and in a run of the rows alone the seeded converter
-runs took 30 to 37 minutes while eight ran at once, against the bench's 40-minute limit: a run
-that is cut off fails. The limit of the ``adc`` and ``cal_offset`` benches is now 90 minutes, and
-the ``cal_offset_trim`` row, whose one 16-minute run started last and set the end, comes first of
-the project's rows.
+names no failed row. On the days of those runs the same decks ran about twice as slow on this
+machine (the converter bench alone at tt 8 min 36 s against about 4), and in a run of the rows
+alone the seeded converter runs took 30 to 37 minutes while eight ran at once, against the
+bench's 40-minute limit: a run that is cut off fails. The limit of the ``adc`` and
+``cal_offset`` benches is now 90 minutes, and the ``cal_offset_trim`` row, whose one 16-minute
+run started last and set the end, comes first of the project's rows.
 
 At slow, -40 C, 1.98 V (a crossing) the second seed's widest code on the ramp had six hits,
 1.502 LSB against ``major_carry_width``'s 1.5, while the carry bench gives that seed's largest

@@ -92,10 +92,12 @@ The CI run of 1ee5969 took 25 min 44 s against its 30-minute aim: about 2 minute
 tests, 24 min 20 s of rows and 43 s of planted faults. The eight converter runs with mismatch (136
 us each, 9.5 to 11.5 minutes a run) and the five without (about 5 minutes) are two thirds of the
 rows' work. The comparator's decks each hold only the instance they need, so the faults on the
-comparator rerun decks of seconds. The same decks now run about twice as slow on this machine:
-clean-clone CI runs took 58 min 29 s and 82 min 14 s (8352815) and 65 min 26 s (da49032), so the
-30-minute aim is missed and stands in `signoff/pending`. The design notes, section Converter bench,
-give the time-out that this caused and its fix.
+comparator rerun decks of seconds. On other days the same decks ran about twice as slow on this
+machine: clean-clone CI runs took 58 min 29 s and 82 min 14 s (8352815), 65 min 26 s (da49032)
+and 67 min 47 s (6623b3e), and a second clean-clone run of 6623b3e took 27 min 17 s, its seeded
+converter runs 11.6 to 13.4 minutes each. The host's speed decides whether the 30-minute aim is
+met, so it stands in `signoff/pending` as missed. The design notes, section Converter bench, give
+the time-out that a slow day caused and its fix.
 
 The largest carry step read 1.48 LSB in the CI run of 1d09a44 and reads 1.39 LSB now, with no
 change to the array or the rule: that figure came from one calibration in 30000 at ff_hot, second
